@@ -1,0 +1,18 @@
+* Randles cell with a Faradaic source, for benches only
+
+* ON is 1 V while the cell is biased and 0 V in power-down. IFAR is the Faradaic current in uA per volt.
+* CE and RE meet at the solution node. E0 puts Rct at zero current at the 0.5 V set point.
+.subckt furlet_cell CE RE WE ON IFAR cdl=100p
+rce CE solution 1
+rre RE solution 1
+rs solution interface 1k
+cdl WE interface {cdl}
+rct WE rest 1meg
+e0 rest interface ON 0 0.5
+gfar WE interface IFAR 0 1u
+
+* pins and leads
+cwe WE 0 2p
+cre RE 0 2p
+cce CE 0 2p
+.ends furlet_cell

@@ -1,0 +1,48 @@
+* loop: control and regulation loop gains, each broken at its amplifier's sensing inputs with the other closed
+
+.include $ROOT/spice/furlet_core.spice
+.include $ROOT/benches/cell.spice
+.param vdd=1.8 cdl=100p iwe=100n
+
+vvdd vdd 0 {vdd}
+vref vref_src 0 1.0
+rref vref_src vref 10k
+vset vset_src 0 0.5
+rset vset_src vset 10k
+ven en_src 0 {vdd}
+ren en_src en 1k
+vinject inject 0 dc 0 ac 1
+vifar ifar 0 {iwe * 1e6}
+von on 0 1
+vout out 0 0.6
+
+* control loop: both sensing inputs of the amplifier broken, RE driven by the injection, WE held at AC ground
+xbias_c vdd 0 en ibc_c ibr_c ibm_c furlet_bias
+xctrl_c vdd 0 en en re_in_c vset we_in_c vref ce_c ibc_c furlet_ctrl
+xcore_c vdd 0 en vref we_c out ibr_c ibm_c furlet_core
+xcell_c ce_c re_c we_c on ifar furlet_cell cdl={cdl}
+lre_c re_c re_in_c 1g
+cre_c re_in_c inject 1
+lwe_c we_c we_in_c 1g
+cwe_c we_in_c 0 1
+
+* regulation loop: the amplifier's WE input broken and driven by the injection
+xbias_r vdd 0 en ibc_r ibr_r ibm_r furlet_bias
+xctrl_r vdd 0 en en re_r vset we_r vref ce_r ibc_r furlet_ctrl
+xreg_r vdd 0 en vref we_in_r g_r ibr_r furlet_reg
+xmirror_r vdd 0 en g_r we_r out ibm_r furlet_mirror
+xcell_r ce_r re_r we_r on ifar furlet_cell cdl={cdl}
+lwe_r we_r we_in_r 1g
+cwe_r we_in_r inject 1
+
+.control
+set num_threads=1
+save v(re_c) v(we_c) v(we_r)
+ac dec 20 0.01 100meg
+let control = -(v(re_c) - v(we_c))
+let regulation = -v(we_r)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt control regulation
+.endc
+.end

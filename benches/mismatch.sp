@@ -1,0 +1,36 @@
+* mismatch: operating point of the whole macro at 100 nA, one sample a run
+
+.include $ROOT/spice/furlet.spice
+.include $ROOT/spice/furlet_core.spice
+.include $ROOT/benches/cell.spice
+.param vdd=1.8
+
+vvdd vdd 0 {vdd}
+vref vref_src 0 1.0
+rref vref_src vref 10k
+vset vset_src 0 0.5
+rset vset_src vset 10k
+ven en_src 0 {vdd}
+ren en_src bias_en 1k
+rce en_src ce_en 1k
+
+xdut vdd 0 vref vset we_pin re ce iout bias_en ce_en furlet
+vwe we_pin we 0
+xcell ce re we on ifar furlet_cell cdl=100p
+von on 0 1
+vifar ifar 0 0.1
+vout out 0 0.6
+viout iout out 0
+
+* start from the running reference, since the zero-current state is a DC solution too
+.nodeset v(xdut.xbias.vgn)=0.48 v(xdut.xbias.vgp)=0.78 v(xdut.xbias.x)=0 v(we)=1.0 v(re)=0.5 v(ce)=0.5
+
+.control
+set num_threads=1
+op
+let cell_error_mv = 1000 * ((v(we) - v(re)) - (v(vref) - v(vset)))
+let gain_error_pct = 100 * (i(viout) / i(vwe) - 1)
+let iwe_na = 1e9 * i(vwe)
+print cell_error_mv gain_error_pct iwe_na
+.endc
+.end

@@ -1,0 +1,35 @@
+* noise: output current noise at 100 nA with a 100 pF cell, from .noise
+
+.include $ROOT/spice/furlet.spice
+.include $ROOT/spice/furlet_core.spice
+.include $ROOT/benches/cell.spice
+.param vdd=1.8
+
+vvdd vdd 0 {vdd}
+vref vref_src 0 1.0
+rref vref_src vref 10k
+vset vset_src 0 dc 0.5 ac 1
+rset vset_src vset 10k
+ven en_src 0 {vdd}
+ren en_src bias_en 1k
+rce en_src ce_en 1k
+
+xdut vdd 0 vref vset we_pin re ce iout bias_en ce_en furlet
+vwe we_pin we 0
+xcell ce re we on ifar furlet_cell cdl=100p
+von on 0 1
+vifar ifar 0 0.1
+vout out 0 0.6
+viout iout out 0
+
+* one volt a nanoampere at the sense node
+hsense sense 0 viout 1e9
+
+.control
+set num_threads=1
+noise v(sense) vset dec 20 1 1k
+setplot noise2
+let out_pa_rms = 1e3 * onoise_total
+print out_pa_rms
+.endc
+.end

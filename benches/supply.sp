@@ -1,0 +1,50 @@
+* supply: VDD and VCCD current while reading at 100 nA and in power-down, sequencer as transistors
+
+.include $ROOT/spice/furlet.spice
+.include $ROOT/spice/furlet_core.spice
+.include $ROOT/benches/cell.spice
+.include $ROOT/build/seq/furlet_seq.spice
+.param vdd=1.8 vccd=1.8
+
+vvdd vdd 0 {vdd}
+vvccd vccd 0 {vccd}
+vref vref_src 0 1.0
+rref vref_src vref 10k
+vset vset_src 0 0.5
+rset vset_src vset 10k
+
+* the chip's clock runs 5% fast throughout, power-down included
+vclk clk_src 0 pulse(0 {vccd} 0.5u 5n 5n 0.4662u 0.95238u)
+rclk clk_src clk 1k
+vrst rst_src 0 pwl(0 0 2u 0 2.01u {vccd})
+rrst rst_src rst_n 1k
+ven en_src 0 pwl(0 0 10.01u 0 10.02u {vccd} 170.01u {vccd} 170.02u 0)
+ren en_src en 1k
+xseq clk rst_n en 0 vccd 0 bias_en ce_en ready vccd 0 furlet_seq
+
+xdut vdd 0 vref vset we_pin re ce iout bias_en ce_en furlet
+vwe we_pin we 0
+xcell ce re we on ifar furlet_cell cdl=100p
+von on 0 pwl(0 0 10.01u 0 10.02u 1 170.01u 1 170.02u 0)
+vifar ifar 0 pwl(0 0 10.01u 0 10.02u 0.1 170.01u 0.1 170.02u 0)
+vout out 0 0.6
+viout iout out 0
+
+.control
+set num_threads=1
+save i(vvdd) i(vvccd) i(vwe) i(viout) v(ready)
+tran 10n 300u 0 5n
+let macro = -i(vvdd) - i(vvccd) - i(vwe) - i(viout)
+let supplies = -i(vvdd) - i(vvccd)
+let sequencer = -i(vvccd)
+meas tran active avg macro from=120u to=160u
+meas tran sequencer_active avg sequencer from=120u to=160u
+meas tran sleep avg supplies from=220u to=300u
+meas tran sequencer_sleep avg sequencer from=220u to=300u
+let active_ua = 1e6 * active
+let sleep_na = 1e9 * sleep
+let sequencer_active_na = 1e9 * sequencer_active
+let sequencer_sleep_na = 1e9 * sequencer_sleep
+print active_ua sleep_na sequencer_active_na sequencer_sleep_na
+.endc
+.end

@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working by hand calculation
+from the specification and the plan. A second reading of the plan raised three more cases (C1 to C3), and
+the change to the sequencer's clock path and READY timing that followed was reviewed again the same way,
+with small simulations of the sequencer (S1 to S4). Each row gives the failing case, its severity, the fix
+or the reason for none, and the run that covers it. A run named here is a bench of signoff/furlet.toml
+unless it says otherwise, and its result is in the README's table of results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - serious
+     - A regulation loop with a held slow integrator leaves WE off by dG/Kp whenever the current differs
+       from the held state. A 1 uA reading, sleep, then a wake-up at 100 nA gives a 7.9 mV cell-potential
+       error and IOUT about 8% high for tens of ms, unseen by rows that compare IOUT with IWE.
+     - The control amplifier senses the cell potential itself (differential-difference input on RE, VSET,
+       WE and VREF). The regulation amplifier is proportional, with no integrator and no held state.
+     - wakeup (cell_error_mv at the end of the timed wake-up), reading (cell_error_*_mv at each step)
+   * - DR2
+     - serious
+     - READY 32 clocks after CE_EN came before IOUT had settled at DELAY = 7, and other clock rates broke
+       the bias wait or the 100 us row.
+     - CLK is fixed at 1 MHz within 5%, the bias wait is 8(DELAY+1) clocks with codes below 2 taken as 2.
+       READY now follows CE_EN by a fixed 64 clocks (case C2).
+     - wakeup (ready_error row, IOUT error from READY on); the self-checking sequencer bench at DELAY 0, 2
+       and 7 is not built yet and is listed in signoff/pending
+   * - DR3
+     - serious
+     - A free-running sequencer clock drew about 0.25 uA in sleep against the 50 nA row, while the row
+       measured VDD only and d_cosim draws nothing.
+     - The sequencer holds its clock at the port while EN is low and gates the counter once READY is up.
+       The supply rows count VDD plus VCCD, and the supply bench runs the sequencer as transistors.
+     - supply (sleep_na, active_ua, sequencer_sleep_na)
+   * - DR4
+     - serious
+     - The rule Kp gm Rs below 1 left out the CE driver's impedance, so the real product was 3 to 6 and
+       the margin at 1 uA and 100 pF fell to about 29 degrees.
+     - The rule is Kp gm_sense(1 uA)(Rs + 1/gm_CE) below 1, Kp is about 4, and the loop bench carries
+       2 pF on WE, RE and CE.
+     - loop (pm_regulation_deg over the 21-point grid at each corner)
+   * - DR5
+     - serious
+     - The control loop's load adds a lag that does not depend on Cdl, so a margin dip fell between the
+       grid points of a coarse Cdl sweep.
+     - The loop bench sweeps Cdl at 1-2-5 steps from 100 pF to 10 nF at three currents.
+     - loop (pm_control_deg over the grid)
+   * - DR6
+     - serious
+     - A sense and copy pair sized with a matching coefficient 1.6 times better than the kit's gave a
+       5.9% gain error at 3 sigma against 4%.
+     - Each device is about 190 um^2 from the kit's coefficient (four W 6 L 8 units a side, 192 um^2),
+       and the gate capacitance is carried into the regulation amplifier's poles.
+     - mismatch (gain_error_pct, 30 samples)
+   * - DR7
+     - serious
+     - Two amplifier offsets added to 9.9 mV against the 10 mV row, and the row's mean plus and minus
+       3 sigma counts the systematic part too.
+     - The cell potential depends on the control amplifier alone, budgeted at 6 mV at 3 sigma plus 1 mV
+       systematic. The gain error is budgeted at 2.7% plus 0.5% systematic.
+     - mismatch (cell_error_mv and gain_error_pct, 30 samples)
+   * - DR8
+     - minor
+     - The loop numbers assumed gm/ID 28 at every current, and the drain allowance a 0.2 V VDSAT.
+     - Loop numbers use gm of about 0.27 uS at 10 nA and 6 uS at 1 uA, and VCASP comes from a replica at
+       the 1 uA current density.
+     - transfer at vout 0.3 and 0.9 V at ss_cold
+   * - DR9
+     - minor
+     - Poles above 0.5 MHz at Kp = 10 with 3 pF on G needed about 4.5 uA.
+     - Kp is about 3 to 4 with a pole target of 0.25 MHz and a 2.4 uA budget.
+     - supply (active_ua)
+   * - DR10
+     - minor
+     - The noise budget left out the control amplifier, whose noise appears across the cell.
+     - The control amplifier carries 12 pA in the budget.
+     - noise (out_pa_rms, stretch)
+   * - DR11
+     - minor
+     - The wake-up recharge runs the regulation loop above the 1 uA grid, and an overshoot of the double
+       layer can only bleed through Rct.
+     - The wakeup bench prints the double-layer overshoot.
+     - wakeup (overshoot_mv)
+   * - DR12
+     - minor
+     - An isolation resistor in the CE lead, with RE sensed after it, cancels its own zero.
+     - A capacitor from the class-A output to the RE input is the remedy named instead.
+     - loop
+   * - DR13
+     - minor
+     - The wake-up timeline counted the reference start twice and gave settling only 20 us.
+     - The reference starts inside the bias wait and settling has 40 us.
+     - wakeup (settle_us at every corner)
+   * - C1
+     - serious
+     - With WE only softly held (1/(Kp gm_sense), about 0.93 Mohm at 10 nA), V(WE) - V(RE) answers CE
+       through a pole at (Kp gm_sense + 1/Rct)/Cdl, 208 rad/s at 10 nF and 10 nA, in series with the Miller
+       integrator. A 45 degree margin there needs a unity-gain frequency so low that the 100 pF wake-up
+       takes milliseconds.
+     - See the README's open items for the figures measured on this design.
+     - loop (pm_control_deg at 10 nF and 10 nA), wakeup (settle_us)
+   * - C2
+     - serious
+     - READY at 73 us (69.5 us with a 5% fast clock) rose before the budgeted 2% point at 80 us, and only
+       the settling row was checked.
+     - READY follows CE_EN by a fixed 64 clocks (89 us after EN at DELAY = 2, 84.8 to 93.7 us over the
+       clock tolerance). A row of the project's own holds IOUT within 2% from READY to the end of the run.
+     - wakeup (ready_error row)
+   * - C3
+     - serious
+     - The clock still toggles ahead of a clock-gate cell while EN is low, and 2.5 fF at 1.98 V and 1 MHz
+       draws 5 nA, the whole margin, while a bench with CLK stopped would not show it.
+     - CLK enters through an or2b held high by EN low, ahead of every other cell, and the supply bench
+       runs CLK at 1.05 MHz through power-down.
+     - supply (sleep_na at ff_hot)
+   * - S1
+     - minor
+     - With the clear written as one combined RST_N AND EN edge, a RST_N pulse while EN is low gives no
+       event, so Icarus leaves every output unknown after reset.
+     - The flops take RST_N and EN as two asynchronous clear events.
+     - Icarus reset test, not built yet (signoff/pending)
+   * - S2
+     - minor
+     - READY comes W + 65 clocks after EN, so only DELAY codes 0 to 2 give a valid reading within 100 us
+       at a 5% slow clock (DELAY = 3 gives 102 us, 7 gives 136 us).
+     - None in the logic. The datasheet states that the 100 us figure holds for DELAY codes 0 to 2.
+     - datasheet; wakeup runs at the default DELAY = 2
+   * - S3
+     - minor
+     - The wake-up budget did not add up (25 + 40 is not 80 us) and the 5% slow READY time is 93.7 us.
+     - The budget is 15 us of recharge and 40 us of settling after CE_EN, which leaves 6 us to READY at
+       1.05 MHz and 18.7 us to the 100 us row at 0.95 MHz.
+     - wakeup (settle_us, ready_error)
+   * - S4
+     - minor
+     - Nothing times EN against CLK at the or2b. EN arriving 0.2 ns before the clock edge at the pin
+       makes a runt pulse and a recovery violation on every flop.
+     - EN must change after CLK rises at the pin and settle before CLK falls (476 ns at 1.05 MHz). The
+       flow's SDC will carry matching input delays on EN.
+     - flow, not built yet (signoff/pending); datasheet
