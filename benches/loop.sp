@@ -35,6 +35,9 @@ xcell_r ce_r re_r we_r on ifar furlet_cell cdl={cdl}
 lwe_r we_r we_in_r 1g
 cwe_r we_in_r inject 1
 
+* start from the settled macro, since states with the reference or the sense device off are DC solutions too
+.include $ROOT/build/nodeset/loop.spice
+
 .control
 set num_threads=1
 save v(re_c) v(we_c) v(we_r)

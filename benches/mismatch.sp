@@ -22,8 +22,8 @@ vifar ifar 0 0.1
 vout out 0 0.6
 viout iout out 0
 
-* start from the running reference, since the zero-current state is a DC solution too
-.nodeset v(xdut.xbias.vgn)=0.48 v(xdut.xbias.vgp)=0.78 v(xdut.xbias.x)=0 v(we)=1.0 v(re)=0.5 v(ce)=0.5
+* start from the settled macro, since states with the reference or the sense device off are DC solutions too
+.include $ROOT/build/nodeset/macro.spice
 
 .control
 set num_threads=1

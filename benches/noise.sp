@@ -25,6 +25,9 @@ viout iout out 0
 * one volt a nanoampere at the sense node
 hsense sense 0 viout 1e9
 
+* start from the settled macro, since states with the reference or the sense device off are DC solutions too
+.include $ROOT/build/nodeset/macro.spice
+
 .control
 set num_threads=1
 noise v(sense) vset dec 20 1 1k

@@ -22,16 +22,22 @@ vifar ifar 0 0.1
 vout out 0 {vout}
 viout iout out 0
 
-* IFAR is in uA, so the sweep runs from 10 nA to 1 uA in 10 nA steps
+* IFAR is in uA. Both sweeps start at 100 nA, where the DC benches' starting point was settled.
+* start from the settled macro, since states with the reference or the sense device off are DC solutions too
+.include $ROOT/build/nodeset/macro.spice
+
 .control
 set num_threads=1
 save i(vwe) i(viout) v(we) v(re)
-dc vifar 0.01 1.0 0.01
-let errors = 100 * abs(i(viout) / i(vwe) - 1)
-let error_pct = vecmax(errors)
-let error30_pct = vecmax(errors[2,length(errors)-1])
-let cell = v(we) - v(re)
-let cell_error_max_mv = 1000 * vecmax(abs(cell - 0.5))
+dc vifar 0.1 1.0 0.01
+let errors_up = 100 * abs(i(viout) / i(vwe) - 1)
+let cell_up = 1000 * vecmax(abs(v(we) - v(re) - 0.5))
+dc vifar 0.1 0.01 -0.01
+let errors_down = 100 * abs(i(viout) / i(vwe) - 1)
+let cell_down = 1000 * vecmax(abs(v(we) - v(re) - 0.5))
+let error30_pct = max(vecmax(dc1.errors_up), vecmax(errors_down[0,7]))
+let error_pct = max(error30_pct, vecmax(errors_down))
+let cell_error_max_mv = max(dc1.cell_up, cell_down)
 print error_pct error30_pct cell_error_max_mv
 .endc
 .end

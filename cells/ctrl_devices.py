@@ -54,7 +54,10 @@ def build():
     rn = ['x'] + [f'rz_{k}' for k in range(1, 10)] + ['cz']
     for k in range(10):
         dev.append((f'RZ{k+1}', R, dict(P=rn[k], M=rn[k+1], B=G), dict(W=0.35, L=seg), ''))
-    dev.append(('CC', C, dict(c0='cz', c1='OUT'), dict(W=P_['cc'], L=P_['cc']), ''))
+    dev.append(('CC', C, dict(c0='cz', c1='cb'), dict(W=P_['cc'], L=P_['cc']), ''))
+    # Miller plate to OUT when running, shorted across the capacitor while CE_EN is low
+    m('MNCS1', N, 'cb', 'CE_EN', 'OUT', G, 1, 0.15); m('MPCS1', P, 'cb', 'ceb', 'OUT', V, 1, 0.15)
+    m('MNCS2', N, 'cb', 'ceb', 'cz', G, 1, 0.15); m('MPCS2', P, 'cb', 'CE_EN', 'cz', V, 1, 0.15)
     # enables
     m('MPINV1', P, 'enb', 'EN', V, V, 0.42, 1); m('MNINV1', N, 'enb', 'EN', G, G, 0.42, 1)
     m('MPINV2', P, 'ceb', 'CE_EN', V, V, 0.42, 1); m('MNINV2', N, 'ceb', 'CE_EN', G, G, 0.42, 1)
@@ -66,9 +69,6 @@ def build():
     m('MPPRESW', P, 'pre', 'CE_EN', 'ppre', V, 0.42, 1)
     m('MNPRE', N, 'pre', 'pre', G, G, 0.5, 4)
     m('MNPRESW', N, 'x', 'ceb', 'pre', G, 0.42, 1)
-    # pre-bias sink for the bias wait
-    m('MNPBSW', N, 'OUT', 'ceb', 'prb', G, 0.42, 1)
-    units('MNPB', N, 'prb', 'vbn', G, G, 0.5, 4, 8)
     # wire loads
     for net, c in (('x', 5), ('OUT', 5), ('xl', 3), ('tl', 3), ('tr', 3), ('bl', 3), ('br', 3), ('tailp', 3), ('tailn', 3), ('cz', 3)):
         dev.append((f'CW{net.upper()}', W_, dict(p=net, m=G), dict(value=f'{c}f'), 'wire load estimate'))

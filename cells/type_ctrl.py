@@ -45,9 +45,9 @@ NOTES = {
  'MPOFF2': 'power-down pull-up',
  'MNOFF1': 'power-down pull-down',
  'MNOFF2': 'power-down pull-down',
+ 'MNCS1': 'Miller plate switch, closed;while CE_EN is high',
+ 'MNCS2': 'The sleeping cell floats at a;level set by pin leakage, and Cc;would hold it. While CE_EN is low;its plate is shorted to cz, so the;loop starts from zero charge.',
  'MPLDSW': 'load switch in the drain, so;the load gate stays on IB and;CE_EN puts no charge on IB',
- 'MNPBSW': 'pre-bias switch, on while;CE_EN is low',
- 'MNPB1': 'pre-bias, eight 50 nA units.;The sleeping cell floats at a;level set by pin leakage, often;above the PMOS pair range, so CE;sinks 0.4 uA during the bias wait;to pull it into range and start;charging the double layer.',
 }
 SYM = {gen.N: 'sky130_fd_pr/nfet_01v8.sym', gen.P: 'sky130_fd_pr/pfet_01v8.sym',
        gen.R: 'sky130_fd_pr/res_high_po.sym', gen.C: 'sky130_fd_pr/cap_mim_m3_1.sym', gen.W_: 'capa.sym'}

@@ -42,6 +42,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
+    parser.add_argument("--quiet", action="store_true", help="keep the log in the run folder only")
     args = parser.parse_args(argv)
     deck = Path(args.deck).resolve()
     tag = "_".join(filter(None, [args.corner, args.temp is not None and f"t{args.temp:g}", args.vdd is not None and f"v{args.vdd:g}"]))
@@ -52,7 +53,8 @@ def main(argv=None):
     (folder / "run.sp").write_text(f"{lines[0]}\n{header(args.corner, args.temp, args.vdd)}{body}\n")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(done.stdout + done.stderr)
-    print(done.stdout + done.stderr)
+    if not args.quiet:
+        print(done.stdout + done.stderr)
     return done.returncode
 
 
