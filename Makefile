@@ -12,9 +12,12 @@ XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xsche
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 SEQ_PORTS := CLK RST_N EN DELAY2 DELAY1 DELAY0 BIAS_EN CE_EN READY
 
-.PHONY: all gmid netlists seq nodeset sim signoff test clean
+.PHONY: all deps gmid netlists seq nodeset sim signoff test clean
 
-all: gmid netlists seq nodeset
+all: deps gmid netlists seq nodeset
+
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 gmid: build/gmid/pfet_tt.csv
 
@@ -54,7 +57,7 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config || status=1; done; exit $$status
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 clean:

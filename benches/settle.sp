@@ -1,4 +1,4 @@
-* settle: whole macro woken at 100 nA and left to settle, for the DC benches' starting point
+* settle: whole macro woken at iwe and left to settle, for the DC benches' starting point
 
 .include $ROOT/build/xschem/furlet_bias.spice
 .include $ROOT/build/xschem/furlet_ctrl.spice
@@ -7,6 +7,8 @@
 .include $ROOT/spice/furlet.spice
 .include $ROOT/spice/furlet_core.spice
 .include $ROOT/benches/cell.spice
+
+.param iwe=100n
 
 vvdd vdd 0 {vdd}
 vref vref_src 0 1.0
@@ -21,7 +23,7 @@ xdut vdd 0 vref vset we_pin re ce iout bias_en ce_en furlet
 vwe we_pin we 0
 xcell ce re we on ifar furlet_cell cdl=100p
 von on 0 pwl(0 0 1u 0 1.01u 1)
-vifar ifar 0 0.1
+vifar ifar 0 {iwe * 1e6}
 vout out 0 0.6
 viout iout out 0
 .option method=gear

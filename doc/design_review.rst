@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working by hand calculation
 from the specification and the plan. A second reading of the plan raised three more cases (C1 to C3), and
 the change to the sequencer's clock path and READY timing that followed was reviewed again the same way,
-with small simulations of the sequencer (S1 to S4). Each row gives the failing case, its severity, the fix
+with small simulations of the sequencer (S1 to S4). A planned pre-bias of the control amplifier's output
+for a faster wake-up was reviewed with worked numbers before it was built (P1 to P3). Each row gives the failing case, its severity, the fix
 or the reason for none, and the run that covers it. A run named here is a bench of signoff/furlet.toml
 unless it says otherwise, and its result is in the README's table of results.
 
@@ -46,7 +47,8 @@ unless it says otherwise, and its result is in the README's table of results.
        the margin at 1 uA and 100 pF fell to about 29 degrees.
      - The rule is Kp gm_sense(1 uA)(Rs + 1/gm_CE) below 1, Kp is about 4, and the loop bench carries
        2 pF on WE, RE and CE.
-     - loop (pm_regulation_deg over the 21-point grid at each corner)
+     - loop (pm_regulation_deg over the 21-point grid at each corner; 57.2 degrees at the worst point,
+       67.5 degrees at 1 uA and 100 pF, tt, schematic)
    * - DR5
      - serious
      - The control loop's load adds a lag that does not depend on Cdl, so a margin dip fell between the
@@ -105,7 +107,11 @@ unless it says otherwise, and its result is in the README's table of results.
        through a pole at (Kp gm_sense + 1/Rct)/Cdl, 208 rad/s at 10 nF and 10 nA, in series with the Miller
        integrator. A 45 degree margin there needs a unity-gain frequency so low that the 100 pF wake-up
        takes milliseconds.
-     - See the README's open items for the figures measured on this design.
+     - Not fixed yet. The loop bench confirms the case on the schematic: 26.3 degrees at 10 nF and 10 nA
+       at tt, 24.8 degrees at ff_hot, and 33.9 to 40.4 degrees at 4.7 nF and 10 nA. The row
+       phase_margin_control stays in signoff/pending. The proposed structure, with the control amplifier
+       comparing RE with VSET alone and a higher regulation gain, changes the architecture and takes a
+       review of its own before it is built.
      - loop (pm_control_deg at 10 nF and 10 nA), wakeup (settle_us)
    * - C2
      - serious
@@ -125,8 +131,9 @@ unless it says otherwise, and its result is in the README's table of results.
      - minor
      - With the clear written as one combined RST_N AND EN edge, a RST_N pulse while EN is low gives no
        event, so Icarus leaves every output unknown after reset.
-     - The flops take RST_N and EN as two asynchronous clear events.
-     - Icarus reset test, not built yet (signoff/pending)
+     - Not in the logic yet: the flops still clear on the combined RST_N AND EN. The Icarus reset test
+       that shows the case comes with the sequencer's self-checking bench, and the fix with it.
+     - Icarus reset test, not built yet (signoff/pending, furlet:spec:sequencer_reset)
    * - S2
      - minor
      - READY comes W + 65 clocks after EN, so only DELAY codes 0 to 2 give a valid reading within 100 us
@@ -146,3 +153,21 @@ unless it says otherwise, and its result is in the README's table of results.
      - EN must change after CLK rises at the pin and settle before CLK falls (476 ns at 1.05 MHz). The
        flow's SDC will carry matching input delays on EN.
      - flow, not built yet (signoff/pending); datasheet
+   * - P1
+     - serious
+     - The Miller capacitor keeps the voltage of the last reading across it through power-down, so the
+       first microseconds after CE_EN depend on the previous reading, and a pre-bias of the output node
+       alone moves only one plate.
+     - Both plates of the Miller capacitor are shorted together while CE_EN is low (MNCS1/MPCS1 and
+       MNCS2/MPCS2 in furlet_ctrl), so every wake-up starts from the same state; the pre-bias was dropped.
+     - wakeup (settle_us and ready_error after a 1 uA reading and a full sleep)
+   * - P2
+     - minor
+     - A pre-bias current left on after CE_EN overcharges CE and drives the cell past its set point.
+     - None needed: the pre-bias was not built (P1).
+     - wakeup (overshoot_mv)
+   * - P3
+     - minor
+     - A pre-bias sized at typical overshoots at ff_hot, where the class-A load is stronger.
+     - None needed: the pre-bias was not built (P1).
+     - wakeup (overshoot_mv at ff_hot)

@@ -51,6 +51,8 @@ def main(argv=None):
     lines = deck.read_text().replace("$ROOT", str(ROOT)).split("\n")
     body = "\n".join(lines[1:])
     (folder / "run.sp").write_text(f"{lines[0]}\n{header(args.corner, args.temp, args.vdd)}{body}\n")
+    # same simulator mode as the sign-off runs, which read the kit in HSPICE-compatible mode
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(done.stdout + done.stderr)
     if not args.quiet:

@@ -1,0 +1,98 @@
+# Furlet
+
+Furlet is a potentiostat hard macro on SKY130 (1.8 V devices) for an ingestible electrochemical sensor. It holds a
+three-electrode cell at the potential VREF - VSET and sources a 1:1 copy of the working-electrode current, 10 nA to
+1 uA, into the IOUT pin. Between samples it powers down with every cell pin in high impedance, and a small
+sequencer wakes it to a settled reading. This is a first cut: every block is drawn as transistors in xschem and
+judged on its schematic, and nothing is laid out yet.
+
+```
+             VDD                                         VDD
+              |                                           |
+  VREF --[furlet_reg]--G--+--[sense]--[casc]-- WE          +--[copy]--[casc]-- IOUT
+              ^           +-------------------------------'      (cascodes share VCASP)
+              WE             furlet_reg + furlet_mirror = furlet_core
+  RE VSET WE VREF --[furlet_ctrl: diff-diff input, Miller, class A]-------------- CE
+  [furlet_bias] beta multiplier --> IB_CTRL, IB_REG, IB_MIR (about 100 nA each)
+  CLK RST_N EN DELAY[2:0] --[furlet_seq]--> BIAS_EN, CE_EN, READY
+```
+
+## Results
+
+Every figure is from the schematic (no layout yet), in `signoff sim signoff/furlet.toml BENCH --corner ...` runs
+of this tree at tt, ss_cold and ff_hot, 2026-12-24. The mismatch rows use 30 fixed-seed samples at tt.
+
+| Row | Limit | Worst figure | Where | Bench | Status |
+|---|---|---|---|---|---|
+| reading_tt | at most 3% | 0.061% | tt | reading | met |
+| reading | at most 3% | 0.171% | ss_cold | reading | met |
+| transfer_error | at most 3% | 0.205% | ss_cold, IOUT at 0.3 V | transfer | met |
+| transfer_error_30n (stretch) | at most 2% | 0.205% | ss_cold, IOUT at 0.3 V | transfer | met |
+| cell_potential_error | within 10 mV, 3 sigma | -6.93 to 8.26 mV | tt | mismatch | met |
+| gain_error | within 4%, 3 sigma | -3.70 to 3.98% | tt | mismatch | met, 0.02% to spare |
+| wakeup_time | at most 100 us | 66.8 us | ss_cold (56.2 at tt, 49.1 at ff_hot) | wakeup | met |
+| ready_error (own row) | at most 2% | 1.08% | ss_cold | wakeup | met |
+| phase_margin_control | at least 45 deg | 24.8 deg | ff_hot, 10 nF, 10 nA | loop | **open** |
+| phase_margin_regulation | at least 45 deg | 57.2 deg | tt, 4.7 nF, 10 nA | loop | met |
+| reference_startup | at most 20 us | 2.77 us | ss_cold | startup | met |
+| active_current | at most 6 uA | 3.19 uA | tt | supply | met |
+| powerdown_current | at most 50 nA | 3.39 nA | ff_hot | supply | met |
+| output_noise (stretch) | at most 20 pA | 41.2 pA | ff_hot (37.5 at tt) | noise | **open** |
+| model_agreement | at most 0.5 pp | | | model | not built |
+| sequencer_bench, sequencer_reset | no failure | | | sequencer | not built |
+| flow_routing, flow setup and hold | no violation, slack 0 or more | | | flow | not built |
+
+The control loop misses its margin only at 10 nA with 4.7 nF and 10 nF, where WE is held softly and the cell
+adds a low pole in the loop. signoff/pending lists this and every other open item, with its reason.
+
+## Commands
+
+The project needs `signoff`, the sign-off command installed on every machine, besides ngspice, xschem, Yosys with
+read_slang, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. While rows stand in signoff/pending, a clean run ends in `SIGNOFF OPEN`.
+
+```
+make sim BENCH=reading CORNER=tt     # builds everything from source, then takes a reading at typical
+make test                            # pytest tests of the measurement code
+```
+
+`make signoff` runs `signoff run` on each configuration in signoff/, and `.ci/run` does what a landing needs:
+build, print signoff/pending, sign off, and test. `make sim` takes any bench of signoff/furlet.toml and any corner.
+
+## Operation
+
+EN rising asserts BIAS_EN at the next clock, which starts the reference. After 8(DELAY+1) clocks (codes below 2
+count as 2, so 24 clocks at least) CE_EN releases the counter electrode to the control loop, and READY follows
+CE_EN after a fixed 64 clocks. With the default DELAY = 2 and CLK at 1 MHz, CE_EN comes 25 us after EN and READY
+89 us after EN (88.5 us in the benches). EN or RST_N low clears all three at once. The 100 us wake-up holds for
+DELAY codes 0 to 2 over the 5% clock tolerance.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | analog supply, 1.62 to 1.98 V |
+| VCCD | supply | sequencer supply, equal to VDD |
+| VREF | in | WE level, 1.0 V |
+| VSET | in | sets the cell potential VREF - VSET (0.5 V in every bench) |
+| WE | analog | sourced by the sense device |
+| RE | in | reference electrode, a MOS gate |
+| CE | analog | counter electrode, class-A sink |
+| IOUT | out | current copy into a node held at 0.3 to 0.9 V |
+| CLK | in | 1 MHz within 5% |
+| RST_N | in | asynchronous reset, active low |
+| EN | in | reading request, changes while CLK is high |
+| DELAY[2:0] | in | bias wait code |
+| READY | out | reading valid |
+
+## Layout of the tree
+
+| Folder | Holds |
+|---|---|
+| cells/ | xschem leaf cells with symbols, and the scripts that typed out the larger ones |
+| spice/ | furlet_core and the analog top furlet |
+| rtl/, flow/ | the sequencer and its Yosys mapping for transistor-level benches |
+| benches/ | one ngspice deck a row, the bench cell, post scripts and block decks (benches/blocks) |
+| gmid/ | the gm/ID sweep and look-up that the sizing comments quote |
+| scripts/ | block runner, sequencer netlister and the DC benches' starting points |
+| signoff/ | the configuration, the copy of the locked limits, and pending |
+| doc/ | design review table and design notes with each failure met |
+| tests/ | pytest tests, with tests/cases and tests/faults |
