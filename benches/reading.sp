@@ -14,12 +14,12 @@ rref vref_src vref 10k
 vset vset_src 0 0.5
 rset vset_src vset 10k
 
-* chip controls: 1 MHz clock, reset released, reading requested at 5 us, DELAY = 2
+* chip controls: 1 MHz clock, reset released, DELAY = 2; EN moves 30 ns after a rising CLK edge, as the port gate needs
 vclk clk_src 0 pulse(0 {vccd} 0.5u 5n 5n 495n 1u)
 rclk clk_src clk 1k
 vrst rst_src 0 pwl(0 0 2u 0 2.01u {vccd})
 rrst rst_src rst_n 1k
-ven en_src 0 pwl(0 0 5.01u 0 5.02u {vccd})
+ven en_src 0 pwl(0 0 5.53u 0 5.54u {vccd})
 ren en_src en 1k
 xseq clk rst_n en 0 vccd 0 bias_en ce_en ready furlet_seq_cosim
 
@@ -31,8 +31,8 @@ vout out 0 0.6
 viout iout out 0
 
 * cell switched on with the request, Faradaic steps of 100 nA, 1 uA, 10 nA and 300 nA
-von on 0 pwl(0 0 5.01u 0 5.02u 1)
-vifar ifar 0 pwl(0 0 5.01u 0 5.02u 0.1 300u 0.1 300.1u 1 500u 1 500.1u 0.01 800u 0.01 800.1u 0.3)
+von on 0 pwl(0 0 5.53u 0 5.54u 1)
+vifar ifar 0 pwl(0 0 5.53u 0 5.54u 0.1 300u 0.1 300.1u 1 500u 1 500.1u 0.01 800u 0.01 800.1u 0.3)
 
 .csparam vccd_level={vccd}
 
@@ -67,7 +67,7 @@ let cell_error_100n_mv = 1000 * (cell1 - 0.5)
 let cell_error_1u_mv = 1000 * (cell2 - 0.5)
 let cell_error_10n_mv = 1000 * (cell3 - 0.5)
 let cell_error_300n_mv = 1000 * (cell4 - 0.5)
-let ready_us = 1e6 * (t_ready - 5.01u)
+let ready_us = 1e6 * (t_ready - 5.53u)
 print step_error_pct cell_error_100n_mv cell_error_1u_mv cell_error_10n_mv cell_error_300n_mv ready_us
 print iwe1 iwe2 iwe3 iwe4
 .endc

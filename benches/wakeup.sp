@@ -13,12 +13,12 @@ rref vref_src vref 10k
 vset vset_src 0 0.5
 rset vset_src vset 10k
 
-* first reading 5 us to 205 us, sleep to 1205 us, timed wake-up from 1205.01 us
+* first reading 5 us to 205 us, sleep to 1205 us, timed wake-up from 1205.53 us
 vclk clk_src 0 pulse(0 {vccd} 0.5u 5n 5n 495n 1u)
 rclk clk_src clk 1k
 vrst rst_src 0 pwl(0 0 2u 0 2.01u {vccd})
 rrst rst_src rst_n 1k
-ven en_src 0 pwl(0 0 5.01u 0 5.02u {vccd} 205.01u {vccd} 205.02u 0 1205.01u 0 1205.02u {vccd})
+ven en_src 0 pwl(0 0 5.53u 0 5.54u {vccd} 205.53u {vccd} 205.54u 0 1205.53u 0 1205.54u {vccd})
 ren en_src en 1k
 xseq clk rst_n en 0 vccd 0 bias_en ce_en ready furlet_seq_cosim
 
@@ -29,8 +29,8 @@ vout out 0 0.6
 viout iout out 0
 
 * the cell follows the request; 1 uA for the first reading, 100 nA after the sleep
-von on 0 pwl(0 0 5.01u 0 5.02u 1 205.01u 1 205.02u 0 1205.01u 0 1205.02u 1)
-vifar ifar 0 pwl(0 0 5.01u 0 5.02u 1 205.01u 1 205.02u 0 1205.01u 0 1205.02u 0.1)
+von on 0 pwl(0 0 5.53u 0 5.54u 1 205.53u 1 205.54u 0 1205.53u 0 1205.54u 1)
+vifar ifar 0 pwl(0 0 5.53u 0 5.54u 1 205.53u 1 205.54u 0 1205.53u 0 1205.54u 0.1)
 
 .csparam vccd_level={vccd}
 
@@ -47,10 +47,10 @@ meas tran layer_final avg layer from=1450u to=1500u
 meas tran layer_peak max layer from=1205u to=1500u
 meas tran cell_end avg cell from=1450u to=1500u
 let error = abs(i(viout) / final - 1)
-meas tran t_settle when error=0.02 cross=last from=1205.01u to=1500u
+meas tran t_settle when error=0.02 cross=last from=1205.53u to=1500u
 meas tran ready_error max error from=$&t_ready to=1500u
-let settle_us = 1e6 * (t_settle - 1205.01u)
-let ready_us = 1e6 * (t_ready - 1205.01u)
+let settle_us = 1e6 * (t_settle - 1205.53u)
+let ready_us = 1e6 * (t_ready - 1205.53u)
 let ready_error_pct = 100 * ready_error
 let overshoot_mv = 1000 * (layer_peak - layer_final)
 let cell_error_mv = 1000 * (cell_end - 0.5)

@@ -150,9 +150,10 @@ unless it says otherwise, and its result is in the README's table of results.
      - minor
      - Nothing times EN against CLK at the or2b. EN arriving 0.2 ns before the clock edge at the pin
        makes a runt pulse and a recovery violation on every flop.
-     - EN must change after CLK rises at the pin and settle before CLK falls (476 ns at 1.05 MHz). The
-       flow's SDC will carry matching input delays on EN.
-     - flow, not built yet (signoff/pending); datasheet
+     - EN must change after CLK rises at the pin and settle before CLK falls (476 ns at 1.05 MHz). Every
+       bench moves EN 25 to 30 ns after a rising CLK edge. The flow's SDC will carry matching input delays
+       on EN.
+     - reading, wakeup and supply (EN timing); flow, not built yet (signoff/pending); datasheet
    * - P1
      - serious
      - The Miller capacitor keeps the voltage of the last reading across it through power-down, so the

@@ -19,8 +19,8 @@ ren en_source en 1k
 * DELAY = 2
 xseq clk rst_n en 0 vccd 0 bias ce ready vccd 0 furlet_seq
 
-* Trapezoidal integration at a 2 ns step flipped the flops at the first clock edges, so gear is used.
-.option method=gear
+* At the default reltol, and still at 1e-4, the flops race in the solver and take both clock edges.
+.option method=gear reltol=1e-5
 
 .control
 set num_threads=1

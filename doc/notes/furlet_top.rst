@@ -66,9 +66,16 @@ Sequencer counted twice per clock in d_cosim
    bridges now have in_low equal to in_high at vccd/2, so no edge passes
    through X (benches/sequencer_cosim.spice).
 
-Sequencer as transistors lost state at the first edges
-   With trapezoidal integration at a 2 ns step, the mapped sequencer on the
-   kit's cell netlists flipped flops at the first clock edges
-   (benches/blocks/seq_wake_fast.sp). Gear integration with a 1 ns maximum
-   step fixed the block benches. The supply bench, which runs the same
-   netlist with the analog top, uses gear and a 5 ns maximum step.
+Sequencer as transistors never reached CE_EN
+   In the supply bench the mapped sequencer on the kit's cell netlists kept
+   its first count bit in step with the clock, high while the clock was high
+   and low while it was low, so the count never passed 1 and CE_EN and READY
+   never rose (tt). A short deck of the sequencer alone (12 us, tt) showed the
+   same with gear at a 5 ns and at a 1 ns maximum step, and at reltol 1e-4,
+   while reltol 1e-5, or a 0.2 ns maximum step with either method, counted
+   right. The flops race inside the solver and take both clock edges. The
+   supply bench and the sequencer's block decks now run at reltol 1e-5, and
+   the supply bench prints when CE_EN and READY rose, so a sequence that
+   goes wrong fails the run. The same bench first also moved EN 4 ns before
+   a rising clock edge, against the pin timing of the port gate (design
+   review S4); EN now moves 25 to 30 ns after a rising edge in every bench.

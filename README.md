@@ -30,13 +30,13 @@ of this tree at tt, ss_cold and ff_hot, 2026-12-24. The mismatch rows use 30 fix
 | transfer_error_30n (stretch) | at most 2% | 0.205% | ss_cold, IOUT at 0.3 V | transfer | met |
 | cell_potential_error | within 10 mV, 3 sigma | -6.93 to 8.26 mV | tt | mismatch | met |
 | gain_error | within 4%, 3 sigma | -3.70 to 3.98% | tt | mismatch | met, 0.02% to spare |
-| wakeup_time | at most 100 us | 66.8 us | ss_cold (56.2 at tt, 49.1 at ff_hot) | wakeup | met |
-| ready_error (own row) | at most 2% | 1.08% | ss_cold | wakeup | met |
+| wakeup_time | at most 100 us | 67.3 us | ss_cold (56.7 at tt, 49.5 at ff_hot) | wakeup | met |
+| ready_error (own row) | at most 2% | 1.06% | ss_cold | wakeup | met |
 | phase_margin_control | at least 45 deg | 24.8 deg | ff_hot, 10 nF, 10 nA | loop | **open** |
 | phase_margin_regulation | at least 45 deg | 57.2 deg | tt, 4.7 nF, 10 nA | loop | met |
 | reference_startup | at most 20 us | 2.77 us | ss_cold | startup | met |
-| active_current | at most 6 uA | 3.19 uA | tt | supply | met |
-| powerdown_current | at most 50 nA | 3.39 nA | ff_hot | supply | met |
+| active_current | at most 6 uA | 4.05 uA | tt | supply | met |
+| powerdown_current | at most 50 nA | 3.45 nA | ff_hot | supply | met |
 | output_noise (stretch) | at most 20 pA | 41.2 pA | ff_hot (37.5 at tt) | noise | **open** |
 | model_agreement | at most 0.5 pp | | | model | not built |
 | sequencer_bench, sequencer_reset | no failure | | | sequencer | not built |
@@ -64,7 +64,9 @@ build, print signoff/pending, sign off, and test. `make sim` takes any bench of 
 EN rising asserts BIAS_EN at the next clock, which starts the reference. After 8(DELAY+1) clocks (codes below 2
 count as 2, so 24 clocks at least) CE_EN releases the counter electrode to the control loop, and READY follows
 CE_EN after a fixed 64 clocks. With the default DELAY = 2 and CLK at 1 MHz, CE_EN comes 25 us after EN and READY
-89 us after EN (88.5 us in the benches). EN or RST_N low clears all three at once. The 100 us wake-up holds for
+89 us after EN (89.0 us in the reading bench, and 84.7 us in the supply bench, whose clock runs 5% fast). EN or
+RST_N low clears all three at once. EN must change after CLK rises and settle before CLK falls, because CLK
+enters through a gate held by EN. The 100 us wake-up holds for
 DELAY codes 0 to 2 over the 5% clock tolerance.
 
 | Pin | Direction | Function |
