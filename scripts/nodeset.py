@@ -71,11 +71,16 @@ def loop(voltages):
     return cards(pairs, by_current)
 
 
+def deck(out, current):
+    path = out / f"settle_{current}.sp"
+    path.write_text((ROOT / "benches/settle.sp").read_text().replace(".param iwe=100n", f".param iwe={current}"))
+    return path
+
+
 def settle(out, current, corner):
-    deck = out / f"settle_{current}.sp"
-    deck.write_text((ROOT / "benches/settle.sp").read_text().replace(".param iwe=100n", f".param iwe={current}"))
-    if blocksim.main([str(deck), "--corner", corner, "--quiet"]) != 0:
-        raise SystemExit(f"{deck} failed at {corner}")
+    path = out / f"settle_{current}.sp"
+    if blocksim.main([str(path), "--corner", corner, "--quiet"]) != 0:
+        raise SystemExit(f"{path} failed at {corner}")
     return settled(ROOT / f"build/blocks/settle_{current}_{corner}/settle.txt")
 
 
@@ -86,6 +91,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
+    for current in CURRENTS:
+        deck(out, current)
     runs = [(current, corner) for current in CURRENTS for corner in CORNERS]
     with ThreadPoolExecutor(args.jobs) as pool:
         tables = dict(zip(runs, pool.map(lambda run: settle(out, *run), runs)))
