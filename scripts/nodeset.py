@@ -77,8 +77,7 @@ def deck(out, current):
     return path
 
 
-def settle(out, current, corner):
-    path = out / f"settle_{current}.sp"
+def settle(path, current, corner):
     if blocksim.main([str(path), "--corner", corner, "--quiet"]) != 0:
         raise SystemExit(f"{path} failed at {corner}")
     return settled(ROOT / f"build/blocks/settle_{current}_{corner}/settle.txt")
@@ -91,11 +90,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    for current in CURRENTS:
-        deck(out, current)
+    decks = {current: deck(out, current) for current in CURRENTS}
     runs = [(current, corner) for current in CURRENTS for corner in CORNERS]
     with ThreadPoolExecutor(args.jobs) as pool:
-        tables = dict(zip(runs, pool.map(lambda run: settle(out, *run), runs)))
+        tables = dict(zip(runs, pool.map(lambda run: settle(decks[run[0]], *run), runs)))
     names = tables[("100n", "tt")]
     voltages = {name: {current: {corner: tables[(current, corner)][name] for corner in CORNERS} for current in CURRENTS}
                 for name in names}
