@@ -79,3 +79,33 @@ Sequencer as transistors never reached CE_EN
    goes wrong fails the run. The same bench first also moved EN 4 ns before
    a rising clock edge, against the pin timing of the port gate (design
    review S4); EN now moves 25 to 30 ns after a rising edge in every bench.
+
+Starting points failed on a clean build
+   scripts/nodeset.py first wrote each settle deck from inside the parallel
+   runs, so the three corners of one current wrote the same file while
+   another run read it, and ngspice found an empty netlist (ss_cold, in the
+   first .ci/run on a fresh clone). Each deck is now written once before
+   the runs start.
+
+Limits still missed
+-------------------
+
+The figures are from ``signoff run signoff/furlet.toml`` on the schematics.
+No design attempt has been made on either row yet, so neither counts as out
+of reach.
+
+Control loop phase margin (row phase_margin_control, at least 45 degrees)
+   At 10 nA the regulated WE node is only held by 1/(Kp gm_sense), about
+   1 Mohm, so the cell adds a pole near (Kp gm_sense + 1/Rct)/Cdl inside the
+   control loop (design review C1). The loop bench gives 26.3 degrees at
+   10 nF and 10 nA at tt, 29.2 at ss_cold and 24.8 at ff_hot, and 36.2, 40.4
+   and 33.9 degrees at 4.7 nF. Every other point of the grid holds 46.5
+   degrees or more. Attempts: none yet. The first will be the structure the
+   review proposes (the control amplifier comparing RE with VSET alone, with
+   more regulation gain), which changes the architecture and is reviewed
+   before it is built.
+
+Output noise (stretch row output_noise, at most 20 pA)
+   The noise bench gives 37.5 pA at tt, 32.5 pA at ss_cold and 41.2 pA at
+   ff_hot against a 17.9 pA budget. Which device sets it has not been
+   broken down yet. Attempts: none yet.

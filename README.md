@@ -19,8 +19,9 @@ judged on its schematic, and nothing is laid out yet.
 
 ## Results
 
-Every figure is from the schematic (no layout yet), in `signoff sim signoff/furlet.toml BENCH --corner ...` runs
-of this tree at tt, ss_cold and ff_hot, 2026-12-24. The mismatch rows use 30 fixed-seed samples at tt.
+Every figure is from the schematic (no layout yet), in the `signoff run signoff/furlet.toml` that `.ci/run` made on
+a fresh clone on 2026-12-24, at tt, ss_cold and ff_hot (table.md and values.csv in build/signoff/furlet/spec). The
+mismatch rows use 30 fixed-seed samples at tt.
 
 | Row | Limit | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
