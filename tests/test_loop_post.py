@@ -30,27 +30,64 @@ def exact_margin(unity_hz, pole_hz):
     return 90 - math.degrees(math.atan(crossing / pole_hz)), crossing
 
 
+def piecewise(points, frequency=FREQUENCY):
+    """Straight lines in log frequency through (Hz, value) points."""
+    hertz, values = zip(*points)
+    return np.interp(np.log10(frequency), np.log10(hertz), values)
+
+
+def bumped(phases):
+    """A loop gain that falls through unity near 250 Hz, rises through it near 3.2 kHz and falls again near
+    17.8 kHz, with the phase held at phases[0], [1] and [2] around those crossings."""
+    decibels = piecewise([(1, 40), (1e3, -10), (1e4, 10), (1e8, -150)])
+    phase = np.select([FREQUENCY < 1e3, FREQUENCY < 1e4], phases[:2], phases[2])
+    return 10 ** (decibels / 20) * np.exp(1j * np.radians(phase))
+
+
 @pytest.mark.parametrize("unity_hz, pole_hz", [(1e3, 1e4), (1e4, 1e4), (1e5, 2e4)])
 def test_margin_matches_closed_form(unity_hz, pole_hz):
-    degrees, crossing = loop.margin(FREQUENCY, two_pole(unity_hz, pole_hz))
+    degrees, crossing, _ = loop.margins(FREQUENCY, two_pole(unity_hz, pole_hz))
     expected, expected_crossing = exact_margin(unity_hz, pole_hz)
     assert degrees == pytest.approx(expected, abs=0.3)
     assert crossing == pytest.approx(expected_crossing, rel=0.02)
 
 
 def test_positive_feedback_gives_negative_margin():
-    degrees, _ = loop.margin(FREQUENCY, -two_pole(1e3, 1e4))
+    degrees, _, _ = loop.margins(FREQUENCY, -two_pole(1e3, 1e4))
     assert degrees == pytest.approx(exact_margin(1e3, 1e4)[0] - 180, abs=0.3)
 
 
-def test_loop_below_unity_everywhere_has_no_crossover():
-    degrees, crossing = loop.margin(FREQUENCY, 0.5 / (1 + 1j * FREQUENCY / 1e3))
-    assert degrees == 180 and math.isnan(crossing)
+@pytest.mark.parametrize("phases, worst, where", [
+    ((-120, -160, -100), 20, 10 ** 3.5),
+    ((-160, -120, -100), 20, 10 ** 2.4),
+    ((-100, -120, -160), 20, 10 ** (4 + 10 / 40)),
+])
+def test_worst_of_every_crossing_in_any_order(phases, worst, where):
+    degrees, crossing, _ = loop.margins(FREQUENCY, bumped(phases))
+    assert degrees == pytest.approx(worst, abs=1e-6)
+    assert crossing == pytest.approx(where, rel=0.01)
+
+
+def test_gain_margin_of_three_poles():
+    # integrator at 1 kHz and two poles at 10 kHz: the phase is -180 degrees at 10 kHz, where |T| = 0.05
+    s = 1j * FREQUENCY
+    gain = (1e3 / s) / (1 + s / 1e4) ** 2
+    _, _, gain_margin = loop.margins(FREQUENCY, gain)
+    assert gain_margin == pytest.approx(-20 * math.log10(0.05), abs=0.05)
+
+
+def test_no_gain_margin_without_a_phase_crossing():
+    assert loop.margins(FREQUENCY, two_pole(1e3, 1e4))[2] is None
+
+
+def test_loop_below_unity_everywhere_fails():
+    with pytest.raises(ValueError, match="never reaches 1"):
+        loop.margins(FREQUENCY, 0.5 / (1 + 1j * FREQUENCY / 1e3))
 
 
 def test_sweep_ending_above_unity_fails():
     with pytest.raises(ValueError, match="before the crossover"):
-        loop.margin(FREQUENCY, two_pole(1e9, 1e10))
+        loop.margins(FREQUENCY, two_pole(1e9, 1e10))
 
 
 def test_both_loops_printed_in_either_order(tmp_path, capsys):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Phase margins from the loop bench's complex loop gains, written by ngspice's wrdata with vector names."""
+"""Phase and gain margins from the loop bench's complex loop gains, written by ngspice's wrdata with vector names."""
 
 import math
 import os
@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-LOOPS = {"control": "pm_control_deg", "regulation": "pm_regulation_deg"}
+LOOPS = ("control", "regulation")
 
 
 def read(path):
@@ -32,40 +32,74 @@ def read(path):
     return frequency, vectors
 
 
-def margin(frequency, gain):
-    """Phase margin in degrees and the crossover in Hz of a loop gain that is positive for negative feedback.
+def wrap(degrees):
+    """Into (-180, 180]."""
+    return 180.0 - (180.0 - degrees) % 360.0
 
-    The crossover is the first fall of |T| through 1, and the margin is wrapped into (-180, 180] degrees. A loop whose gain never reaches 1 has no crossover and
-    gets 180 degrees; one still above 1 at the last frequency cannot be judged.
+
+def crossings(frequency, level):
+    """(index, share) of every crossing of zero by level between neighbouring points, in log frequency."""
+    found = []
+    for index in range(1, len(level)):
+        low, high = level[index - 1], level[index]
+        if (low >= 0) != (high >= 0):
+            found.append((index, low / (low - high)))
+    return found
+
+
+def at(values, index, share):
+    return values[index - 1] + share * (values[index] - values[index - 1])
+
+
+def margins(frequency, gain):
+    """Worst phase margin, its frequency, and the worst gain margin, of a loop gain that is positive for
+    negative feedback.
+
+    The phase margin is 180 degrees plus the phase at each unity crossing, wrapped into (-180, 180], and the
+    worst is the least over every crossing, rising or falling. The gain margin is -20 log|T| at each phase
+    crossing of -180 degrees where |T| is below 1, and None where the phase never gets there below unity.
     """
     magnitude = np.abs(gain)
-    if not np.all(np.isfinite(magnitude)):
-        raise ValueError("loop gain holds a value that is not finite")
+    if not np.all(np.isfinite(magnitude)) or np.any(magnitude == 0):
+        raise ValueError("loop gain holds a value that is zero or not finite")
     if magnitude[-1] >= 1:
         raise ValueError(f"loop gain is still {magnitude[-1]:.3g} at {frequency[-1]:.3g} Hz, so the sweep ends before the crossover")
-    if magnitude[0] < 1:
-        return 180.0, math.nan
-    index = int(np.argmax(magnitude < 1))
-    phase = np.unwrap(np.angle(gain))
-    low, high = np.log10(frequency[index - 1]), np.log10(frequency[index])
-    share = (0 - np.log10(magnitude[index - 1])) / (np.log10(magnitude[index]) - np.log10(magnitude[index - 1]))
-    crossing = 10 ** (low + share * (high - low))
-    phase_at = phase[index - 1] + share * (phase[index] - phase[index - 1])
-    # wrapped into (-180, 180], so a loop whose sign is wrong shows a negative margin
-    degrees = (180.0 + math.degrees(phase_at) + 180.0) % 360.0 - 180.0
-    return degrees, crossing
+    decibels = 20 * np.log10(magnitude)
+    unity = crossings(frequency, decibels)
+    if not unity:
+        raise ValueError("loop gain never reaches 1, so the loop holds nothing")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    log_frequency = np.log10(frequency)
+    found = [(wrap(180.0 + at(phase, *place)), 10 ** at(log_frequency, *place)) for place in unity]
+    phase_margin, crossover = min(found)
+
+    # phase crossings: 180 + phase passes a multiple of 360
+    turns = np.floor((phase + 180.0) / 360.0)
+    gain_margins = []
+    for index in range(1, len(phase)):
+        if turns[index] != turns[index - 1]:
+            edge = 360.0 * max(turns[index], turns[index - 1]) - 180.0
+            share = (edge - phase[index - 1]) / (phase[index] - phase[index - 1])
+            level = at(decibels, index, share)
+            if level < 0:
+                gain_margins.append(-level)
+    return phase_margin, crossover, min(gain_margins) if gain_margins else None
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     path = Path(argv[0]) if argv else Path(os.environ["SIGNOFF_DIR"], "loop.txt")
     frequency, vectors = read(path)
-    for loop, figure in LOOPS.items():
-        if loop not in vectors:
-            raise ValueError(f"{path}: no vector {loop}")
-        degrees, crossing = margin(frequency, vectors[loop])
-        print(f"{figure} = {degrees:.6g}")
-        print(f"crossover_{loop}_hz = {crossing:.6g}")
+    for name in LOOPS:
+        if name not in vectors:
+            raise ValueError(f"{path}: no vector {name}")
+        phase_margin, crossover, gain_margin = margins(frequency, vectors[name])
+        print(f"pm_{name}_deg = {phase_margin:.6g}")
+        print(f"crossover_{name}_hz = {crossover:.6g}")
+        if gain_margin is None:
+            print(f"gain margin of the {name} loop: the phase does not reach -180 degrees below unity gain")
+        else:
+            print(f"gm_{name}_db = {gain_margin:.6g}")
     return 0
 
 
