@@ -12,9 +12,9 @@ XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xsche
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 SEQ_PORTS := CLK RST_N EN DELAY2 DELAY1 DELAY0 BIAS_EN CE_EN READY
 
-.PHONY: all deps gmid netlists seq nodeset sim signoff test clean
+.PHONY: all deps gmid netlists seq sim signoff crossings test clean
 
-all: deps gmid netlists seq nodeset
+all: deps gmid netlists seq
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -33,11 +33,6 @@ build/xschem/%.spice: cells/%.sch cells/%.sym
 	@grep -qi '^\.subckt $*\b' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
 seq: build/seq/furlet_seq.spice build/seq/furlet_seq.vvp
-
-nodeset: build/nodeset/macro.spice
-
-build/nodeset/macro.spice: $(CELLS:%=build/xschem/%.spice) benches/settle.sp scripts/nodeset.py scripts/blocksim.py spice/furlet.spice spice/furlet_core.spice benches/cell.spice
-	$(PYTHON) scripts/nodeset.py
 
 build/seq/furlet_seq.json: rtl/furlet_seq.sv flow/synth.tcl
 	@mkdir -p build/seq

@@ -20,7 +20,8 @@ vout out 0 0.6
 xbias_c vdd 0 en ibc_c ibr_c ibm_c furlet_bias
 xctrl_c vdd 0 en en re_in_c vset we_in_c vref ce_c ibc_c furlet_ctrl
 xcore_c vdd 0 en vref we_c out ibr_c ibm_c furlet_core
-xcell_c ce_c re_c we_c on ifar furlet_cell cdl={cdl}
+vwe_c we_c we_cell_c 0
+xcell_c ce_c re_c we_cell_c on ifar furlet_cell cdl={cdl}
 lre_c re_c re_in_c 1g
 cre_c re_in_c inject 1
 lwe_c we_c we_in_c 1g
@@ -31,21 +32,40 @@ xbias_r vdd 0 en ibc_r ibr_r ibm_r furlet_bias
 xctrl_r vdd 0 en en re_r vset we_r vref ce_r ibc_r furlet_ctrl
 xreg_r vdd 0 en vref we_in_r g_r ibr_r furlet_reg
 xmirror_r vdd 0 en g_r we_r out ibm_r furlet_mirror
-xcell_r ce_r re_r we_r on ifar furlet_cell cdl={cdl}
+vwe_r we_r we_cell_r 0
+xcell_r ce_r re_r we_cell_r on ifar furlet_cell cdl={cdl}
 lwe_r we_r we_in_r 1g
 cwe_r we_in_r inject 1
 
-* start from the settled macro, since states with the reference or the sense device off are DC solutions too
-.include $ROOT/build/nodeset/loop.spice
+* both cells at their set point
+.nodeset v(we_c)=1.0 v(re_c)=0.5 v(ce_c)=0.5 v(xcell_c.interface)=0.5
+.nodeset v(we_r)=1.0 v(re_r)=0.5 v(ce_r)=0.5 v(xcell_r.interface)=0.5
+
+.csparam iwe_set={iwe}
 
 .control
 set num_threads=1
-save v(re_c) v(we_c) v(we_r)
-ac dec 20 0.01 100meg
-let control = -(v(re_c) - v(we_c))
-let regulation = -v(we_r)
-set wr_singlescale
-set wr_vecnames
-wrdata loop.txt control regulation
+op
+let cell_c_mv = 1000 * (v(we_c) - v(re_c))
+let cell_r_mv = 1000 * (v(we_r) - v(re_r))
+let iwe_c = i(vwe_c) / iwe_set
+let iwe_r = i(vwe_r) / iwe_set
+let supply_ua = -1e6 * i(vvdd)
+print cell_c_mv cell_r_mv iwe_c iwe_r supply_ua
+
+* working state in both copies: cell held, the set current in WE, references running
+let held = (abs(cell_c_mv - 500) < 50) and (abs(cell_r_mv - 500) < 50)
+let carried = (abs(iwe_c - 1) < 0.2) and (abs(iwe_r - 1) < 0.2)
+if held and carried and (supply_ua > 3)
+  save v(re_c) v(we_c) v(we_r)
+  ac dec 20 0.01 100meg
+  let control = -(v(re_c) - v(we_c))
+  let regulation = -v(we_r)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop.txt control regulation
+else
+  echo "error: the operating point is not the working state"
+end
 .endc
 .end

@@ -22,15 +22,24 @@ vifar ifar 0 0.1
 vout out 0 0.6
 viout iout out 0
 
-* start from the settled macro, since states with the reference or the sense device off are DC solutions too
-.include $ROOT/build/nodeset/macro.spice
+* cell at its set point
+.nodeset v(we)=1.0 v(re)=0.5 v(ce)=0.5 v(xcell.interface)=0.5
 
 .control
 set num_threads=1
 op
-let cell_error_mv = 1000 * ((v(we) - v(re)) - (v(vref) - v(vset)))
-let gain_error_pct = 100 * (i(viout) / i(vwe) - 1)
+let cell_mv = 1000 * (v(we) - v(re))
 let iwe_na = 1e9 * i(vwe)
-print cell_error_mv gain_error_pct iwe_na
+let supply_ua = -1e6 * i(vvdd)
+print cell_mv iwe_na supply_ua
+
+* working state: cell held, current in WE, reference running
+if (abs(cell_mv - 500) < 50) and (abs(iwe_na - 100) < 20) and (supply_ua > 1.5)
+  let cell_error_mv = 1000 * ((v(we) - v(re)) - (v(vref) - v(vset)))
+  let gain_error_pct = 100 * (i(viout) / i(vwe) - 1)
+  print cell_error_mv gain_error_pct
+else
+  echo "error: the operating point is not the working state"
+end
 .endc
 .end

@@ -25,14 +25,25 @@ viout iout out 0
 * one volt a nanoampere at the sense node
 hsense sense 0 viout 1e9
 
-* start from the settled macro, since states with the reference or the sense device off are DC solutions too
-.include $ROOT/build/nodeset/macro.spice
+* cell at its set point
+.nodeset v(we)=1.0 v(re)=0.5 v(ce)=0.5 v(xcell.interface)=0.5
 
 .control
 set num_threads=1
-noise v(sense) vset dec 20 1 1k
-setplot noise2
-let out_pa_rms = 1e3 * onoise_total
-print out_pa_rms
+op
+let cell_mv = 1000 * (v(we) - v(re))
+let iwe_na = 1e9 * i(vwe)
+let supply_ua = -1e6 * i(vvdd)
+print cell_mv iwe_na supply_ua
+
+* working state: cell held, current in WE, reference running
+if (abs(cell_mv - 500) < 50) and (abs(iwe_na - 100) < 20) and (supply_ua > 1.5)
+  noise v(sense) vset dec 20 1 1k
+  setplot noise2
+  let out_pa_rms = 1e3 * onoise_total
+  print out_pa_rms
+else
+  echo "error: the operating point is not the working state"
+end
 .endc
 .end

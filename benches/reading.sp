@@ -67,8 +67,14 @@ let cell_error_100n_mv = 1000 * (cell1 - 0.5)
 let cell_error_1u_mv = 1000 * (cell2 - 0.5)
 let cell_error_10n_mv = 1000 * (cell3 - 0.5)
 let cell_error_300n_mv = 1000 * (cell4 - 0.5)
+let cell_errors = 1000 * abs(vector(4))
+let cell_errors[0] = 1000 * abs(cell1 - 0.5)
+let cell_errors[1] = 1000 * abs(cell2 - 0.5)
+let cell_errors[2] = 1000 * abs(cell3 - 0.5)
+let cell_errors[3] = 1000 * abs(cell4 - 0.5)
+let cell_step_error_mv = vecmax(cell_errors)
 let ready_us = 1e6 * (t_ready - 5.53u)
-print step_error_pct cell_error_100n_mv cell_error_1u_mv cell_error_10n_mv cell_error_300n_mv ready_us
+print step_error_pct cell_step_error_mv cell_error_100n_mv cell_error_1u_mv cell_error_10n_mv cell_error_300n_mv ready_us
 print iwe1 iwe2 iwe3 iwe4
 .endc
 .end

@@ -1,5 +1,7 @@
-* startup: reference and amplifiers from the all-off state, enable stepped, no initial conditions
+* startup: reference and amplifiers from the all-off state on an EN step, then a second macro through a
+* supply ramp with its enables tied to the supply and a supply dip in mid-reading
 
+.include $ROOT/spice/furlet.spice
 .include $ROOT/spice/furlet_core.spice
 .include $ROOT/benches/cell.spice
 .param vdd=1.8
@@ -25,10 +27,24 @@ vifar ifar 0 0.1
 vout out 0 0.6
 viout iout out 0
 
+* second macro: supply from 0 to vdd in 1 ms with BIAS_EN and CE_EN tied to it, then 10 us at 0.9 V from 1.6 ms
+vramp ramp 0 pwl(0 0 1m {vdd} 1.6m {vdd} 1.601m 0.9 1.611m 0.9 1.612m {vdd})
+rbias_ramp ramp bias_en_ramp 1k
+rce_ramp ramp ce_en_ramp 1k
+xramp ramp 0 vref vset we_pin_ramp re_ramp ce_ramp iout_ramp bias_en_ramp ce_en_ramp furlet
+vwe_ramp we_pin_ramp we_ramp 0
+xcell_ramp ce_ramp re_ramp we_ramp on_ramp ifar furlet_cell cdl=100p
+von_ramp on_ramp 0 1
+* the output node follows the supply, at a third of it
+eout_ramp out_ramp 0 ramp 0 0.3333
+viout_ramp iout_ramp out_ramp 0
+
 .control
 set num_threads=1
-save i(vib_reg) i(vib_ctrl) i(vib_mir) i(vvdd)
-tran 10n 80u 0 20n
+save i(vib_reg) i(vib_ctrl) i(vib_mir) i(vwe_ramp) i(viout_ramp) v(we_ramp) v(re_ramp)
+tran 100n 2.4m 0 1u
+
+* reference start on the EN step
 meas tran ib_final avg i(vib_reg) from=70u to=80u
 meas tran ib_off avg i(vib_reg) from=5u to=9.9u
 let deviation = abs(i(vib_reg) / ib_final - 1)
@@ -37,5 +53,30 @@ let ref_settle_us = 1e6 * (t_settle - 10u)
 let ib_reg_na = 1e9 * ib_final
 let ib_off_pa = 1e12 * ib_off
 print ref_settle_us ib_reg_na ib_off_pa
+
+* cell and output 0.5 ms after the ramp and 0.8 ms after the dip
+let cell = v(we_ramp) - v(re_ramp)
+meas tran ramp_cell avg cell from=1.45m to=1.5m
+meas tran ramp_iwe avg i(vwe_ramp) from=1.45m to=1.5m
+meas tran ramp_iout avg i(viout_ramp) from=1.45m to=1.5m
+meas tran dip_cell avg cell from=2.35m to=2.4m
+meas tran dip_iwe avg i(vwe_ramp) from=2.35m to=2.4m
+meas tran dip_iout avg i(viout_ramp) from=2.35m to=2.4m
+let ramp_iwe_na = 1e9 * ramp_iwe
+let dip_iwe_na = 1e9 * dip_iwe
+print ramp_iwe_na dip_iwe_na
+if (ramp_iwe_na > 50) and (dip_iwe_na > 50)
+  let cells = vector(2)
+  let cells[0] = 1000 * abs(ramp_cell - 0.5)
+  let cells[1] = 1000 * abs(dip_cell - 0.5)
+  let outputs = vector(2)
+  let outputs[0] = 100 * abs(ramp_iout / ramp_iwe - 1)
+  let outputs[1] = 100 * abs(dip_iout / dip_iwe - 1)
+  let restart_cell_mv = vecmax(cells)
+  let restart_error_pct = vecmax(outputs)
+  print cells outputs restart_cell_mv restart_error_pct
+else
+  echo "error: the macro carries no cell current after the supply ramp or the dip"
+end
 .endc
 .end

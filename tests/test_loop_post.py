@@ -102,6 +102,12 @@ def test_both_loops_printed_in_either_order(tmp_path, capsys):
     assert pick(first, "pm_control_deg") < pick(first, "pm_regulation_deg")
 
 
+def test_named_loop_alone(tmp_path, capsys):
+    loop.main([str(write(tmp_path / "a.txt", regulation=two_pole(1e3, 1e4))), "regulation"])
+    out = capsys.readouterr().out
+    assert "pm_regulation_deg" in out and "pm_control_deg" not in out
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         loop.main([str(tmp_path / "absent.txt")])

@@ -90,7 +90,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     path = Path(argv[0]) if argv else Path(os.environ["SIGNOFF_DIR"], "loop.txt")
     frequency, vectors = read(path)
-    for name in LOOPS:
+    for name in argv[1:] or LOOPS:
         if name not in vectors:
             raise ValueError(f"{path}: no vector {name}")
         phase_margin, crossover, gain_margin = margins(frequency, vectors[name])

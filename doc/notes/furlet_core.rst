@@ -2,98 +2,113 @@ furlet_core design notes
 ========================
 
 The core is the regulation amplifier (furlet_reg) and the output mirror
-(furlet_mirror), sharing the gate node G and the WE pin. The sense device
-sources the WE current, and an equal copy sources the same current into IOUT.
-Each has its own PMOS cascode on one bias VCASP, so both drains sit at the
-same voltage whatever WE and IOUT are. The amplifier compares WE with VREF and
-drives G with a flat gain, so WE moves by tens of millivolts as the current
-changes while the control loop holds the cell potential.
+(furlet_mirror), sharing the gate node G and the WE pin. The sense array
+sources the WE current, and an equal copy array sources the same current into
+IOUT. Each array has its own PMOS cascode on one bias VCASP, so both drains sit
+at the same voltage whatever WE and IOUT are. The amplifier compares WE with
+VREF and drives G with a flat gain through a source follower, so WE moves by a
+few tens of millivolts as the current changes while the control loop holds the
+cell potential.
+
+Because the control amplifier drives CE as a current, nothing but capacitance
+holds the cell's common mode. From G to WE the plant is gm_sense/(s C_WE), an
+integrator whose gain follows the WE current, so the regulation loop crosses
+over 100 times faster at 1 uA than at 10 nA. We make the capacitance on WE the
+loop's dominant pole (21.8 pF of MIM in the mirror) and keep the amplifier's own
+poles, the 5 pF of G included, well above the 1 uA crossover.
 
 Mirror
 ------
 
-The sense and copy devices are four units each of W 6 um, L 8 um (192 um^2 a
-side, about 0.6 mV sigma for the pair from the kit coefficient of
-5.86 mV um). The units are separate instances so that a common-centroid array
-can follow. The cascodes are W 20 um, L 1 um. VCASP comes from a replica that
-runs a one-tenth cascode (W 2 um) at 100 nA, which is its 1 uA density, under
-a long narrow drop device (MRS). At ss_cold the sense drain then sits 0.11 V
-below VDD at 1 uA and 0.29 V below at 10 nA, and the cascode keeps 0.28 V at
-10 nA with WE at 1.05 V.
+Sense (MS[7:0]) and copy (MK[7:0]) are eight units each of W 4 um, L 16 um,
+512 um^2 a side. The pfet's gm/ID at 100 nA is about 17 for every W/L from
+W 24 L 8 to W 12 L 16, so only area lowers the gain error: the kit's 5.86 mV um
+gives 0.37 mV for the pair, 0.6% to 0.8% of gain sigma. The cascodes are W 20,
+L 1. VCASP comes from a replica that runs a one-tenth cascode (W 2, L 1) at
+100 nA, its 1 uA density, under a drop device (W 0.42, L 16) in triode. At
+1 uA the sense drain then sits 0.18 V (ss_cold) to 0.28 V (ff_hot) below VDD,
+above the array's VDSAT of 0.12 to 0.13 V. The twelve 30 x 30 um MIM units on
+WE (CWE[11:0]) set the regulation crossover, about 6 kHz at 10 nA and 250 kHz
+at 1 uA.
 
 Amplifier
 ---------
 
-An NMOS pair (W 7 um, L 2 um, 0.3 uA each) folds into PMOS cascodes. The
-output branch drives G, loaded by a 320 kohm res_high_po to the node VR.
-VR is a diode-connected pfet (W 14 um, L 2 um) at 0.3 uA, whose VSG equals
-that of the sense pair at 100 nA (0.975 V at tt in the gm/ID tables). G
-therefore rests at the 100 nA gate voltage at every corner and supply when WE
-equals VREF, and the amplifier only has to supply the swing for the current
-range (about 0.28 V on G). WE comes out at 1.00 V at 100 nA in every corner.
-The diode adds its own 1/gm to the load, so Kp is not constant (1.7 to 5.8
-over current and corner).
+An NMOS pair (W 7, L 2, 100 nA each) folds into PMOS cascodes with 300 nA fold
+sources, and an NMOS mirror turns the difference into node A. A 1.2 Mohm
+res_high_po (RL) loads A to VRA, so the 100 nA that the tail can steer moves A
+by about 0.15 V, which covers the gate swing of the mirror over the current
+range. Kp is gm_in RL, 3.1 to 6.2 over current and corner (core_loop).
+
+An LVT NMOS follower (MF, W 12, L 1) with a 1 uA sink drives G. Its gm of
+about 20 uS puts the pole of G near 4 Mrad/s, and the LVT device keeps A at
+least 0.2 V below VDD at ff_hot with 10 nA, where G is highest. VRA is VR plus
+the VGS of a follower replica (MRF, W 4 at 200 nA, the follower's density), and
+VR is a PMOS diode (MREP, W 8, L 4 at 100 nA) whose VSG equals the sense
+array's at 100 nA within 9 mV at all three corners. G therefore rests at the
+100 nA gate voltage when WE equals VREF.
 
 Power-down
 ----------
 
-Each cell inverts EN with its own kit transistors. With EN low, G, VCASP, VR
-and both IB pins are pulled to VDD and the nfet bias nodes to VSS, so every
+Each cell inverts EN with its own kit transistors. With EN low, G, VCASP, VR,
+A and both IB pins are pulled to VDD and the nfet bias nodes to VSS, so every
 current path is cut and WE and IOUT are high impedance.
 
 Results
 -------
 
-Schematic with wire-load estimates. Transfer and loop figures are worst cases
-over the sweep or grid.
+Schematic with wire-load estimates, block decks run with
+``python3 scripts/blocksim.py benches/blocks/DECK.sp --corner CORNER``.
+core_loop closes the control loop with a stand-in (an integrator on the cell
+potential driving a current sink on CE, Gm 0.13 mS), so its margins are the
+core's own, not the sign-off figures.
 
 ================================  =======  =======  =======  ==================
-Figure                            tt       ss_cold  ff_hot   Bench
+Figure                            tt       ss_cold  ff_hot   Deck
 ================================  =======  =======  =======  ==================
-transfer error, IOUT 0.3 V (%)    0.11     0.13     0.08     core_transfer
-transfer error, IOUT 0.9 V (%)    0.010    0.016    0.006    core_transfer
-V(WE) at 10 nA / 1 uA (V)         1.034 /  1.029 /  1.041 /  core_transfer
-                                  0.954    0.961    0.939
-V(G) at 10 nA / 1 uA (V)          0.961 /  0.711 /  1.241 /  core_transfer
-                                  0.688    0.456    0.944
-regulation phase margin (deg)     103      103      105      core_loop, 63 runs
-Kp at 100 nA                      3.6      3.9      3.2      core_loop
-amplifier pole at 100 nA (kHz)    227      212      245      core_loop
-active current, core (uA)         2.26     2.24     2.28     core_sleep
-power-down current (nA)           0.035    0.030    0.062    core_sleep
-WE / IOUT leakage asleep (pA)     1.2/1.5  0.9/1.3  2.6/3.1  core_sleep
+transfer error, worst (%)         0.002    0.003    0.002    core_transfer
+V(WE) at 10 nA / 1 uA (V)         1.038 /  1.031 /  1.050 /  core_transfer
+                                  0.973    0.976    0.967
+V(G) at 10 nA / 1 uA (V)          0.952 /  0.703 /  1.231 /  core_transfer
+                                  0.671    0.441    0.924
+regulation margin, 100 pF, 1 uA   50.9     48.0     54.7     core_loop
+regulation margin, 100 pF, 10 nA  84.4     84.0     85.6     core_loop
+Kp at 10 nA / 1 uA                5.5/3.5  6.2/3.9  4.0/3.1  core_loop
+active current, core (uA)         2.50     2.47     2.54     core_sleep
+power-down current (nA)           0.056    0.049    0.096    core_sleep
 ================================  =======  =======  =======  ==================
 
-The active current includes the two 100 nA IB diodes and excludes the WE and
-IOUT currents. A hand-run mismatch estimate (tt_mm, seeds 1 to 12, 100 nA)
-gave a gain error of mean 0.09% and sigma 0.87%, so mean plus and minus
-3 sigma of -2.5% to 2.7% against the 4% limit. The transfer bench at vout
-0.3 V was also run at ss with 70 C, ff at 1.62 V, ff at 0 C and ss at 1.98 V
-(worst 0.12%).
+A seeded mismatch run of the core alone (30 samples at tt, the core with the
+same control stand-in, run through ``signoff sim`` on a configuration kept out
+of the project) gave a gain-error sigma of 0.58% and a mean plus and minus
+3 sigma of -1.97% to 1.51% at 100 nA.
 
 Failures met on the way
 -----------------------
 
-Fold sources short by a factor of three. The first amplifier used one pfet of
-W 7 um for each fold source, mirrored from a W 1 um bias diode at L 4 um. The
-operating point of the development version of core_transfer at tt latched
-with WE at 1.80 V, both fold nodes near 0 V and G stuck at VR. A width check
-at equal VSG gave 98 nA for W 1 um and 204 nA for W 7 um, because the pfet
-threshold shifts strongly with width at these sizes. Every bias mirror is now
-built from repeated W 1 um, L 4 um units (seven per fold source, six for the
-tail, three for the VR sink), and ratios hold.
+First-cut amplifier too slow for a current-driven CE
+   The first-cut core, with the control loop stood in by a current sink on CE,
+   gave 2.4 degrees of regulation margin at 1 uA and 100 pF and 31 degrees at
+   10 nA (tt). Its output pole was RL times G, 320 kohm and 2 pF, about
+   1.5 Mrad/s, while the crossover at 1 uA was 2.5 Mrad/s. With the larger
+   mirror G grew to 5 pF. The follower now drives G, and the MIM on WE makes
+   WE the dominant pole.
 
-Fold nodes too close to VDD. With the cascode bias diode at W 0.5 um, L 8 um
-the fold nodes sat only 0.15 V below VDD at tt and 0.13 V at ss_cold, so the
-fold sources were at the edge of saturation. The diode is now L 20 um, which
-gives 0.22 V.
+Follower replica starved at 1 uA
+   With RL from a replica diode fed by only 100 nA, the current that RL draws
+   at the ends of the range starved the diode. At 1 uA its impedance rose, Kp
+   went from 3 to 6.4 and the loop was unstable (-87 degrees, tt). The tail
+   was cut to 200 nA, so the most RL can carry is 100 nA, and the replica now
+   runs at 200 nA with RL raised to 1.2 Mohm.
 
-Cell stand-in with a 1 Mohm resistor to 0.5 V. With WE near 1.0 V such a
-resistor draws 0.5 uA, so the sensed WE current could never reach 10 nA. The
-transfer bench keeps only a 1 Gohm path to VREF, because in the real cell the
-control loop holds Rct at zero current.
+Cell stand-in with a 1 Mohm resistor to 0.5 V
+   With WE near 1.0 V such a resistor draws 0.5 uA, so the sensed WE current
+   could never reach 10 nA. The transfer deck keeps only a 1 Gohm path to VREF,
+   because in the real cell the control loop holds Rct at zero current.
 
-Top-level netlist comment. xschem writes a cell netlisted as the top level
-with a commented ``**.subckt`` line, which an ``.include`` cannot use. The
-block benches need the netlists made with ``--tcl 'set top_is_subckt 1'``
-added to the usual xschem command.
+Fold sources short by a factor of three
+   The first amplifier used one pfet of W 7 um for each fold source, mirrored
+   from a W 1 um diode, and latched with WE at 1.80 V. The pfet threshold
+   shifts with width at these sizes, so every bias mirror is built from
+   repeated W 1 um, L 4 um units.
