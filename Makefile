@@ -52,6 +52,10 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config || status=1; done; exit $$status
 
+# each block's shortest deck at the crossings of the ranges, outside CI; the table goes into doc/notes/crossings.rst
+crossings: all
+	$(PYTHON) scripts/crossings.py
+
 test: deps
 	$(PYTHON) -m pytest -q tests
 

@@ -5,8 +5,11 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
 from the specification and the plan. A second reading of the plan raised three more cases (C1 to C3), and
 the change to the sequencer's clock path and READY timing that followed was reviewed again the same way,
 with small simulations of the sequencer (S1 to S4). A planned pre-bias of the control amplifier's output
-for a faster wake-up was reviewed with worked numbers before it was built (P1 to P3). Each row gives the failing case, its severity, the fix
-or the reason for none, and the run that covers it. A run named here is a bench of signoff/furlet.toml
+for a faster wake-up was reviewed with worked numbers before it was built (P1 to P3). A second look at the
+first cut, with its netlists, waveforms and a few cases that no bench ran, found R1 to R9. The control loop
+that drives CE as a current was reviewed by hand and on ideal small-signal models before it was built (RV1
+to RV10), and so was the core that changed with it (RC rows). Each row gives the failing case, its severity,
+the fix or the reason for none, and the run that covers it. A run named here is a bench of signoff/furlet.toml
 unless it says otherwise, and its result is in the README's table of results.
 
 .. list-table::
@@ -172,3 +175,63 @@ unless it says otherwise, and its result is in the README's table of results.
      - A pre-bias sized at typical overshoots at ff_hot, where the class-A load is stronger.
      - None needed: the pre-bias was not built (P1).
      - wakeup (overshoot_mv at ff_hot)
+   * - R1
+     - serious
+     - The control loop missed 45 degrees at 10 nA with 4.7 and 10 nF (24.8 degrees at ff_hot). With CE
+       driven as a voltage, V(RE) - V(WE) = V(CE)(Rs + Zdl)/(R_WE + Rs + Zdl) with R_WE near 1 Mohm at
+       10 nA, a lag spanning about 900.
+     - CE is driven as a current by the class-A stage, with no capacitor around it, and the integrator
+       sits at the first stage's output with its series resistor (furlet_ctrl).
+     - loop (both margins over the 21-point grid at three corners), wakeup, reading
+   * - R2
+     - serious
+     - The cell potential was not held after a current step, and no row saw it (-17.7 mV at ss_cold 200 us
+       after the 100 nA to 1 uA step).
+     - A row of the project's own, cell_potential_step, holds the worst error at the end of each step of
+       the reading within 3 mV at every corner.
+     - reading (cell_step_error_mv)
+   * - R3
+     - serious
+     - The gain error read 3.98% against 4% at 3 sigma (sigma 1.28%).
+     - The sense and copy arrays are eight units of W 4 L 16 each (512 um^2 a side). The pfet's gm/ID at
+       100 nA is about 17 for every W/L tried, so area is the lever.
+     - mismatch (gain_error_pct, 30 samples)
+   * - R4
+     - serious
+     - The mismatch, loop and noise benches read .nodeset cards that a build step wrote from other
+       simulations, and the macro has a second DC state with the cell collapsed.
+     - The build step is gone. Each DC bench sets the cell's own nodes in the deck, checks the cell
+       potential, the WE current and the supply current, and prints an error instead of figures when
+       the operating point is not the working state. The collapse bench releases the macro from the
+       collapsed state with a small kick.
+     - mismatch, loop, noise (state checks), collapse (collapse_recovery row)
+   * - R5
+     - minor
+     - The loop script judged the first unity crossing only.
+     - benches/post/loop.py takes the worst margin over every unity crossing, rising or falling, and
+       prints the gain margin.
+     - tests/test_loop_post.py, loop
+   * - R6
+     - minor
+     - Three of the four schematics were grids of devices joined by labels, typed out by scripts.
+     - furlet_ctrl, furlet_reg, furlet_mirror and furlet_bias are drawn with wires, matched units as vector
+       instances, and the typing scripts are deleted.
+     - reading the schematics
+   * - R7
+     - minor
+     - Output noise was 41.2 pA against the 20 pA stretch row, with no breakdown by device.
+     - Not addressed yet; the breakdown comes with the noise work listed in signoff/pending.
+     - noise (stretch)
+   * - R8
+     - minor
+     - A relaxed 10 nF cell takes about 1.9 ms to recharge, and no row asks for it.
+     - Not addressed yet; the datasheet will give the recharge current and wake-up time against Cdl.
+     - datasheet (listed in signoff/pending)
+   * - R9
+     - serious
+     - The reference started only on an EN edge, so a slow supply ramp with EN high, a supply dip, or a
+       plain operating point left it off.
+     - The start-up acts at DC: it injects whenever the reference current is below a fraction of its value
+       and is gated by EN.
+     - startup (restart_cell_potential and restart_output rows after a 1 ms ramp and a 10 us dip at every
+       corner), mismatch (operating point with EN high and no starting values inside the macro)

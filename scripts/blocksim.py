@@ -16,8 +16,9 @@ CORNERS = {
 }
 
 
-def header(corner, temp=None, vdd=None):
-    process, supply, default_temp, passives = CORNERS[corner]
+def header(corner, temp=None, vdd=None, passives=None):
+    process, supply, default_temp, corner_passives = CORNERS[corner]
+    passives = passives or corner_passives
     library = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
     section = re.search(rf"^\.lib {process}\s*$(.*?)^\.endl", library.read_text(), re.S | re.M)[1]
     lines = []
@@ -36,21 +37,27 @@ def header(corner, temp=None, vdd=None):
     return "\n".join(lines) + "\n"
 
 
+def run_folder(deck, corner, temp=None, vdd=None, passives=None):
+    tag = "_".join(filter(None, [corner, temp is not None and f"t{temp:g}", vdd is not None and f"v{vdd:g}",
+                                 passives and f"rc_{passives}"]))
+    return ROOT / "build" / "blocks" / f"{Path(deck).stem}_{tag}"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
+    parser.add_argument("--passives", choices=("nom", "low", "high"), help="resistors and capacitors, in place of the corner's")
     parser.add_argument("--quiet", action="store_true", help="keep the log in the run folder only")
     args = parser.parse_args(argv)
     deck = Path(args.deck).resolve()
-    tag = "_".join(filter(None, [args.corner, args.temp is not None and f"t{args.temp:g}", args.vdd is not None and f"v{args.vdd:g}"]))
-    folder = ROOT / "build" / "blocks" / f"{deck.stem}_{tag}"
+    folder = run_folder(deck, args.corner, args.temp, args.vdd, args.passives)
     folder.mkdir(parents=True, exist_ok=True)
     lines = deck.read_text().replace("$ROOT", str(ROOT)).split("\n")
     body = "\n".join(lines[1:])
-    (folder / "run.sp").write_text(f"{lines[0]}\n{header(args.corner, args.temp, args.vdd)}{body}\n")
+    (folder / "run.sp").write_text(f"{lines[0]}\n{header(args.corner, args.temp, args.vdd, args.passives)}{body}\n")
     # same simulator mode as the sign-off runs, which read the kit in HSPICE-compatible mode
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
