@@ -137,7 +137,13 @@ C {lab_pin.sym} 980 -100 0 1 {name=l23 sig_type=std_logic lab=VSS}
 T {R_L, 1.2 Mohm: 100 nA of the} 1020 -120 0 0 0.2 0.2 {}
 T {tail swings A by 0.15 V} 1020 -100 0 0 0.2 0.2 {}
 N 1000 -130 1000 -300 {lab=VRA}
-N 1000 -300 1160 -300 {lab=VRA}
+N 1000 -300 1080 -300 {lab=VRA}
+N 1080 -300 1160 -300 {lab=VRA}
+N 1080 -300 1080 -370 {lab=VRA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 -400 2 0 {name=CVRA[2:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 1080 -430 1080 -500 {lab=VDD}
+T {5.4 pF holds VRA for AC, so RL alone} 880 -470 0 0 0.2 0.2 {}
+T {sets Kp at the 1 uA crossover} 880 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 -380 0 0 {name=MPRF[1:0] W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1200 -380 0 0 {name=l24 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1160 -380 0 1 {name=l25 sig_type=std_logic lab=IB}

@@ -46,7 +46,12 @@ least 0.2 V below VDD at ff_hot with 10 nA, where G is highest. VRA is VR plus
 the VGS of a follower replica (MRF, W 4 at 200 nA, the follower's density), and
 VR is a PMOS diode (MREP, W 8, L 4 at 100 nA) whose VSG equals the sense
 array's at 100 nA within 9 mV at all three corners. G therefore rests at the
-100 nA gate voltage when WE equals VREF.
+100 nA gate voltage when WE equals VREF. VRA is not an AC ground by itself:
+the replica's 1/gm and the diode's add 0.7 to 0.8 Mohm in series with RL, and
+with RL's own capacitance that puts a pole on A near the 1 uA crossover. Three
+MIM units (CVRA[2:0], 5.4 pF) from VRA to VDD hold it, which took the margin
+at 1 uA and 100 pF from 48.0 to 56.9 degrees at ss_cold. The capacitor goes to
+VDD because VRA starts there after power-down.
 
 Power-down
 ----------
@@ -72,8 +77,8 @@ V(WE) at 10 nA / 1 uA (V)         1.038 /  1.031 /  1.050 /  core_transfer
                                   0.973    0.976    0.967
 V(G) at 10 nA / 1 uA (V)          0.952 /  0.703 /  1.231 /  core_transfer
                                   0.671    0.441    0.924
-regulation margin, 100 pF, 1 uA   50.9     48.0     54.7     core_loop
-regulation margin, 100 pF, 10 nA  84.4     84.0     85.6     core_loop
+regulation margin, 100 pF, 1 uA   57.6     56.9     57.9     core_loop
+regulation margin, 100 pF, 10 nA  71.6     70.7     76.1     core_loop
 Kp at 10 nA / 1 uA                5.5/3.5  6.2/3.9  4.0/3.1  core_loop
 active current, core (uA)         2.50     2.47     2.54     core_sleep
 power-down current (nA)           0.056    0.049    0.096    core_sleep
@@ -101,6 +106,12 @@ Follower replica starved at 1 uA
    went from 3 to 6.4 and the loop was unstable (-87 degrees, tt). The tail
    was cut to 200 nA, so the most RL can carry is 100 nA, and the replica now
    runs at 200 nA with RL raised to 1.2 Mohm.
+
+Thin margin from the load resistor's own capacitance
+   RL is 1078 um of res_high_po with about 150 fF, and VRA was held only by
+   diodes, so A had a pole near 4.4 Mrad/s. The margin at 1 uA and 100 pF was
+   48.0 degrees at ss_cold, which wiring on A would take under 45. CVRA now
+   holds VRA for AC (56.9 degrees).
 
 Cell stand-in with a 1 Mohm resistor to 0.5 V
    With WE near 1.0 V such a resistor draws 0.5 uA, so the sensed WE current
