@@ -74,7 +74,8 @@ if (ramp_iwe_na > 50) and (dip_iwe_na > 50)
   let outputs[1] = 100 * abs(dip_iout / dip_iwe - 1)
   let restart_cell_mv = vecmax(cells)
   let restart_error_pct = vecmax(outputs)
-  print cells outputs restart_cell_mv restart_error_pct
+  print cells outputs
+  print restart_cell_mv restart_error_pct
 else
   echo "error: the macro carries no cell current after the supply ramp or the dip"
 end

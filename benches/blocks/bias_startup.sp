@@ -24,7 +24,7 @@ xload_mir mir mir_supply bias_load
 
 .control
 set num_threads=1
-save i(vdd) i(vctrl) i(vreg) i(vmir) v(xdut.x) v(xdut.vgn) @m.xdut.xms1.msky130_fd_pr__nfet_01v8[id]
+save v(vdd) i(vdd) i(vctrl) i(vreg) i(vmir) v(xdut.kick) v(xdut.vgn) @m.xdut.xmk.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmsa.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmsn.msky130_fd_pr__nfet_01v8[id]
 tran 10n 100u 0 20n
 
 * a failed meas keeps its old value, so each starts from a marker
@@ -35,8 +35,10 @@ let ctrl_final = 1e30
 let mir_final = 1e30
 let vdd_final = 1e30
 let startup_final = 1e30
-let x_final = 1e30
+let kick_final = 1e30
 let kick_end = 1e30
+let sense_final = 1e30
+let reg_peak = 1e30
 
 * final values, and the drift over the last 20 us
 meas tran reg_final avg i(vreg) from=95u to=100u
@@ -45,13 +47,18 @@ meas tran reg_off avg i(vreg) from=5u to=10u
 meas tran ctrl_final avg i(vctrl) from=95u to=100u
 meas tran mir_final avg i(vmir) from=95u to=100u
 meas tran vdd_final avg i(vdd) from=95u to=100u
-let startup_path = @m.xdut.xms1.msky130_fd_pr__nfet_01v8[id]
-meas tran startup_final avg startup_path from=95u to=100u
-meas tran x_final avg v(xdut.x) from=95u to=100u
-meas tran kick_end when v(xdut.x)=0.5 fall=1
+let injector = @m.xdut.xmk.msky130_fd_pr__nfet_01v8[id]
+let sense = @m.xdut.xmsa.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xmsn.msky130_fd_pr__nfet_01v8[id]
+meas tran startup_final avg injector from=95u to=100u
+meas tran sense_final avg sense from=95u to=100u
+meas tran kick_final avg v(xdut.kick) from=95u to=100u
+let half_supply = v(vdd)[0] / 2
+meas tran kick_end when v(xdut.kick)=$&half_supply fall=last
+meas tran reg_peak max i(vreg) from=10u to=100u
 
 let missing = (reg_final gt 1e29) + (reg_before gt 1e29) + (reg_off gt 1e29) + (ctrl_final gt 1e29) + (mir_final gt 1e29)
-let missing = missing + (vdd_final gt 1e29) + (startup_final gt 1e29) + (x_final gt 1e29) + (kick_end gt 1e29)
+let missing = missing + (vdd_final gt 1e29) + (startup_final gt 1e29) + (sense_final gt 1e29) + (kick_final gt 1e29)
+let missing = missing + (kick_end gt 1e29) + (reg_peak gt 1e29)
 if missing > 0
   echo "error: a measurement failed"
 else
@@ -61,9 +68,14 @@ else
   let ib_mir_na = mir_final * 1e9
   let vdd_ua = -vdd_final * 1e6
   let startup_na = startup_final * 1e9
-  let x_final_v = x_final
+  let sense_na = sense_final * 1e9
+  let kick_final_v = kick_final
   let kick_us = (kick_end - 10u) * 1e6
-  print ib_reg_off_na ib_ctrl_na ib_reg_na ib_mir_na vdd_ua startup_na x_final_v kick_us
+  let ib_reg_peak_na = reg_peak * 1e9
+  print ib_reg_off_na ib_ctrl_na ib_reg_na ib_mir_na vdd_ua startup_na sense_na kick_final_v kick_us ib_reg_peak_na
+  if kick_final > half_supply
+    echo "error: the start-up still injects at the end"
+  end
 
   * settling: the last time IB_REG is outside the 5% band
   if reg_final > 1e-8
@@ -72,6 +84,9 @@ else
     if (last_outside < 90u) and (abs(reg_before / reg_final - 1) < 0.01)
       let ref_settle_us = (last_outside - 10u) * 1e6
       print ref_settle_us
+      if ref_settle_us > 20
+        echo "error: IB_REG takes more than 20 us to settle"
+      end
     else
       echo "error: IB_REG does not settle within the run"
     end
