@@ -1,40 +1,54 @@
-* furlet_ctrl cell-potential error at 100 nA
+* furlet_ctrl systematic cell-potential error at 100 nA, with WE on the stand-in, at VREF and 50 mV either side
 .include $ROOT/build/xschem/furlet_ctrl.spice
+.include $ROOT/benches/cell.spice
 
-.param cdl=100p iwe=100n
-.param rwe={iwe < 30n ? 926k : iwe < 300n ? 167k : 41.7k}
+.param cdl=100p iwe=100n kp=3
+.param gm_sense={iwe < 30n ? 0.18u : iwe < 300n ? 1.7u : 13u}
+.param rwe={1 / (kp * gm_sense)} wtarget=1.0
 
-Vvdd vdd 0 {vdd}
-Ven en 0 {vdd}
-Vce ce_en 0 {vdd}
-Vset vset 0 0.5
-Vref vref 0 1.0
-Ibias ib 0 100n
+vvdd vdd 0 {vdd}
+ven en 0 {vdd}
+vce ce_en 0 {vdd}
+vset vset 0 0.5
+vref vref 0 1.0
+ibias ib 0 100n
 
-Xctrl vdd 0 en ce_en sol vset we vref sol ib furlet_ctrl
+xctrl vdd 0 en ce_en re vset we vref ce ib furlet_ctrl
 
-* bench cell
-Rs sol int 1k
-Cdl int we {cdl}
-Rct int e 1Meg
-Ve0 we e 0.5
-Ifar we int {iwe}
-Cwe we 0 2p
-Csol sol 0 4p
+xcell ce re we on ifar furlet_cell cdl={cdl}
+von on 0 1
+vifar ifar 0 {iwe * 1e6}
 
-* regulation loop stand-in, 1/(Kp gm_sense)
-Rwe we wref {rwe}
-Vwref wref 0 1.0
-
-.nodeset v(sol)=0.48 v(int)=0.48 v(we)=0.98 v(xctrl.x)=0.6 v(xctrl.xl)=0.6 v(xctrl.bl)=0.15 v(xctrl.br)=0.15
+* core stand-in, 1/(Kp gm_sense) to its target; a 1 ohm stand-in forces WE
+rwe we wref {rwe}
+vwref wref 0 {wtarget}
+cwe_core we 0 22p
 
 .control
 set num_threads=1
-save sol we vref vset
-op
-let cellerr = ((v(we) - v(sol)) - (v(vref) - v(vset)))*1e3
-let weoff = (v(we) - v(vref))*1e3
-echo cell_error_mv = $&cellerr
-echo we_offset_mv = $&weoff
+* Newton alone does not find these operating points, so each one is taken from a 20 ms transient.
+optran 0 0 0 1u 20m 0
+set names = ( standin atref above below )
+set k = 1
+foreach level 0 1.0 1.05 0.95
+  * the first case keeps the stand-in, the others force WE through 1 ohm
+  if $k > 1
+    alterparam rwe = 1
+    alterparam wtarget = $level
+  end
+  reset
+  op
+  let cellerr = ((v(we) - v(re)) - (v(vref) - v(vset))) * 1e3
+  let weoff = (v(we) - v(vref)) * 1e3
+  let rest = (v(xctrl.x) - v(xctrl.vc)) * 1e3
+  if (abs(cellerr) > 20) | (abs(rest) > 1)
+    echo "error: $names[$k]: operating point off, cell error $&cellerr mV, x $&rest mV from vc"
+  else
+    echo "cell_error_$names[$k]_mv = $&cellerr"
+    echo "we_offset_$names[$k]_mv = $&weoff"
+  end
+  let next = $k + 1
+  set k = "$&next"
+end
 .endc
 .end

@@ -1,73 +1,105 @@
-* furlet_ctrl wake-up settling with a relaxed 100 pF double layer
+* furlet_ctrl wake-up into a relaxed 100 pF cell at 100 nA, then Faradaic steps held 250 us each
 .include $ROOT/build/xschem/furlet_ctrl.spice
+.include $ROOT/benches/cell.spice
 
-.param cdl=100p iwe=100n
-.param rwe={iwe < 30n ? 926k : iwe < 300n ? 167k : 41.7k}
-.param tce=1u toff=900u
+.param cdl=100p ten=1u tce=25u tstep=300u hold=250u
 
 * supplies and logic, with real edges through a source resistance
-Vvdd vdd 0 {vdd}
-Ven en_s 0 pwl(0 {vdd} {toff} {vdd} {toff+10n} 0)
-Ren en_s en 1k
-Vce ce_s 0 pwl(0 0 {tce} 0 {tce+10n} {vdd} {toff} {vdd} {toff+10n} 0)
-Rce ce_s ce_en 1k
-Vset vset 0 0.5
-Vref vref 0 1.0
+vvdd vdd 0 {vdd}
+ven en_src 0 pwl(0 0 {ten} 0 {ten+10n} {vdd})
+ren en_src en 1k
+vce ce_src 0 pwl(0 0 {tce} 0 {tce+10n} {vdd})
+rce ce_src ce_en 1k
+vset vset 0 0.5
+vref vref 0 1.0
+ibias ib 0 pwl(0 0 {ten} 0 {ten+1u} 100n)
 
-* bias current stands in for furlet_bias and stops in power-down
-Ibias ib 0 pwl(0 100n {toff} 100n {toff+1u} 0)
+xctrl vdd 0 en ce_en re vset we vref ce ib furlet_ctrl
 
-Xctrl vdd 0 en ce_en sol vset we vref sol ib furlet_ctrl
+* bench cell: 100 nA, then 1 uA, 10 nA and 300 nA
+xcell ce re we on ifar furlet_cell cdl={cdl}
+von on 0 1
+vifar ifar 0 pwl(0 0.1 {tstep} 0.1 {tstep+1u} 1 {tstep+hold} 1 {tstep+hold+1u} 0.01
++ {tstep+2*hold} 0.01 {tstep+2*hold+1u} 0.3)
 
-* bench cell
-Rs sol int 1k
-Cdl int we {cdl}
-Rct int e 1Meg
-Ve0 we e 0.5
-Ifar we int {iwe}
-Cwe we 0 2p
-Csol sol 0 4p
+* Core stand-in for large signals. The sense current grows 19.6 mV per e-fold as WE falls, so its
+* slope is Kp gm_sense with Kp from 2.8 at 10 nA to 3.9 at 1 uA, and like the core it only sources.
+bcore wref we i = {100n * exp(min((1.0 - v(we)) / 19.6m, 6))}
+vwref wref 0 {vdd}
+cwe_core we 0 22p
 
-* regulation loop stand-in, 1/(Kp gm_sense)
-Rwe we wref {rwe}
-Vwref wref 0 1.0
+* relaxed double layer, WE where the stand-in carries 100 nA
+.ic v(xcell.interface)=1.0 v(we)=1.0 v(re)=1.0 v(ce)=1.0
 
-* relaxed double layer at the start
-.ic v(int)=1.0 v(we)=1.0 v(sol)=1.0
+.csparam tce={tce}
+.csparam tstep={tstep}
+.csparam hold={hold}
+.csparam tend={tstep + 3 * hold}
 
+.option method=gear
 .control
 set num_threads=1
-save sol we int i(Vvdd)
-tran 20n 1000u
-let cell = v(we) - v(sol)
-let layer = v(we) - v(int)
-meas tran cell_final avg cell from=800u to=895u
-meas tran layer_final avg layer from=800u to=895u
-let band = abs(cell - cell_final)*(time lt 895u)
-meas tran t_out when band=2m cross=last
-if t_out > 0
-  let settle = (t_out - 1u)*1e6
-  echo settle_cell_us = $&settle
+save re we ce i(vwref) xctrl.x xctrl.vc i(vvdd)
+tran 20n $&tend 0 100n uic
+let cell = v(we) - v(re)
+let iout = -i(vwref)
+
+* wake-up: IOUT within 2% of its value at the end of the 100 nA reading
+let t_a = tstep - 20u
+let t_b = tstep - 1u
+meas tran iout_settled avg iout from=$&t_a to=$&t_b
+let band = abs(iout / iout_settled - 1) * (time lt tstep)
+let t_out = 0
+meas tran t_out when band=0.02 cross=last
+if t_out > tce
+  let settle = (t_out - tce) * 1e6
+  echo "wake_iout_us = $&settle"
 else
-  echo settle_cell_us = failed
+  echo "error: IOUT never entered the 2% band"
 end
-let band2 = abs(layer - layer_final)*(time lt 895u)
-meas tran t_out2 when band2=2m cross=last
-if t_out2 > 0
-  let settle2 = (t_out2 - 1u)*1e6
-  echo settle_layer_us = $&settle2
+let band_cell = abs(cell - 0.5) * (time lt tstep)
+let t_cell = 0
+meas tran t_cell when band_cell=3m cross=last
+if t_cell > tce
+  let settle_cell = (t_cell - tce) * 1e6
+  echo "wake_cell_3mv_us = $&settle_cell"
 else
-  echo settle_layer_us = failed
+  echo "error: the cell potential never entered the 3 mV band"
 end
-let cerr = (cell_final - 0.5)*1e3
-echo cell_error_mv = $&cerr
-meas tran peak_layer max layer from=1u to=895u
-echo layer_peak_v = $&peak_layer
-meas tran i_active avg i(Vvdd) from=800u to=895u
-meas tran i_sleep avg i(Vvdd) from=950u to=1000u
-let ia = -i_active*1e6
-let is = -i_sleep*1e9
-echo active_ua = $&ia
-echo sleep_na = $&is
+meas tran cell_peak max cell from=$&tce to=$&tstep
+echo "wake_cell_peak_v = $&cell_peak"
+
+* cell potential at the end of each step
+let t_1 = tstep - 1u
+let t_2 = tstep + hold
+let t_3 = tstep + 2 * hold
+meas tran cell_100n find cell at=$&t_1
+meas tran cell_1u find cell at=$&t_2
+meas tran cell_10n find cell at=$&t_3
+meas tran cell_300n find cell at=$&tend
+let err_100n = (cell_100n - 0.5) * 1e3
+let err_1u = (cell_1u - 0.5) * 1e3
+let err_10n = (cell_10n - 0.5) * 1e3
+let err_300n = (cell_300n - 0.5) * 1e3
+echo "step_end_100n_mv = $&err_100n"
+echo "step_end_1u_mv = $&err_1u"
+echo "step_end_10n_mv = $&err_10n"
+echo "step_end_300n_mv = $&err_300n"
+let worst = abs(err_100n)
+if abs(err_1u) > worst
+  let worst = abs(err_1u)
+end
+if abs(err_10n) > worst
+  let worst = abs(err_10n)
+end
+if abs(err_300n) > worst
+  let worst = abs(err_300n)
+end
+echo "step_end_worst_mv = $&worst"
+
+let t_c = tstep - 50u
+meas tran i_active avg i(vvdd) from=$&t_c to=$&t_1
+let active = -i_active * 1e6
+echo "active_100n_ua = $&active"
 .endc
 .end
