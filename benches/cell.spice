@@ -1,12 +1,14 @@
 * Randles cell with a Faradaic source, for benches only
 
 * ON is 1 V while the cell is biased and 0 V in power-down. IFAR is the Faradaic current in uA per volt.
-* CE and RE meet at the solution node. E0 puts Rct at zero current at the 0.5 V set point.
-.subckt furlet_cell CE RE WE ON IFAR cdl=100p
+* CE and RE meet at the solution node. E0 puts Rct at zero current at the 0.5 V set point. vdl adds a
+* DC offset to the double layer, so that a transient operating point can start it charged.
+.subckt furlet_cell CE RE WE ON IFAR cdl=100p vdl=0
 rce CE solution 1
 rre RE solution 1
 rs solution interface 1k
-cdl WE interface {cdl}
+cdl WE layer {cdl}
+vdl layer interface {vdl}
 rct WE rest 1meg
 e0 rest interface ON 0 0.5
 gfar WE interface IFAR 0 1u

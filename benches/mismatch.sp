@@ -27,6 +27,9 @@ viout iout out 0
 
 .control
 set num_threads=1
+
+* Newton does not find this operating point, so it comes from a 5 ms transient with the loops closed
+optran 0 0 0 1u 5m 0
 op
 let cell_mv = 1000 * (v(we) - v(re))
 let iwe_na = 1e9 * i(vwe)

@@ -27,8 +27,8 @@ vifar ifar 0 0.1
 vout out 0 0.6
 viout iout out 0
 
-* second macro: supply from 0 to vdd in 1 ms with BIAS_EN and CE_EN tied to it, then 10 us at 0.9 V from 1.6 ms
-vramp ramp 0 pwl(0 0 1m {vdd} 1.6m {vdd} 1.601m 0.9 1.611m 0.9 1.612m {vdd})
+* second macro: supply from 0 to vdd in 1 ms with BIAS_EN and CE_EN tied to it, then 10 us at 0.9 V from 3.2 ms
+vramp ramp 0 pwl(0 0 1m {vdd} 3.2m {vdd} 3.201m 0.9 3.211m 0.9 3.212m {vdd})
 rbias_ramp ramp bias_en_ramp 1k
 rce_ramp ramp ce_en_ramp 1k
 xramp ramp 0 vref vset we_pin_ramp re_ramp ce_ramp iout_ramp bias_en_ramp ce_en_ramp furlet
@@ -42,7 +42,7 @@ viout_ramp iout_ramp out_ramp 0
 .control
 set num_threads=1
 save i(vib_reg) i(vib_ctrl) i(vib_mir) i(vwe_ramp) i(viout_ramp) v(we_ramp) v(re_ramp)
-tran 100n 2.4m 0 1u
+tran 100n 4.5m 0 1u
 
 * reference start on the EN step
 meas tran ib_final avg i(vib_reg) from=70u to=80u
@@ -54,14 +54,20 @@ let ib_reg_na = 1e9 * ib_final
 let ib_off_pa = 1e12 * ib_off
 print ref_settle_us ib_reg_na ib_off_pa
 
-* cell and output 0.5 ms after the ramp and 0.8 ms after the dip
+* cell and output 2 ms after the ramp and 1.3 ms after the dip, and when the cell came within 3 mV
 let cell = v(we_ramp) - v(re_ramp)
-meas tran ramp_cell avg cell from=1.45m to=1.5m
-meas tran ramp_iwe avg i(vwe_ramp) from=1.45m to=1.5m
-meas tran ramp_iout avg i(viout_ramp) from=1.45m to=1.5m
-meas tran dip_cell avg cell from=2.35m to=2.4m
-meas tran dip_iwe avg i(vwe_ramp) from=2.35m to=2.4m
-meas tran dip_iout avg i(viout_ramp) from=2.35m to=2.4m
+meas tran ramp_cell avg cell from=2.95m to=3m
+meas tran ramp_iwe avg i(vwe_ramp) from=2.95m to=3m
+meas tran ramp_iout avg i(viout_ramp) from=2.95m to=3m
+meas tran dip_cell avg cell from=4.45m to=4.5m
+meas tran dip_iwe avg i(vwe_ramp) from=4.45m to=4.5m
+meas tran dip_iout avg i(viout_ramp) from=4.45m to=4.5m
+let cell_off = abs(cell - 0.5)
+meas tran ramp_held when cell_off=3m cross=last from=0.5m to=3.2m
+meas tran dip_held when cell_off=3m cross=last from=3.2m to=4.5m
+let ramp_recovery_us = 1e6 * (ramp_held - 1m)
+let dip_recovery_us = 1e6 * (dip_held - 3.2m)
+print ramp_recovery_us dip_recovery_us
 let ramp_iwe_na = 1e9 * ramp_iwe
 let dip_iwe_na = 1e9 * dip_iwe
 print ramp_iwe_na dip_iwe_na
