@@ -28,8 +28,9 @@ viout iout out 0
 .control
 set num_threads=1
 
-* Newton does not find this operating point, so it comes from a 5 ms transient with the loops closed
-optran 0 0 0 1u 5m 0
+* Newton does not find this operating point, so it comes from a 60 ms transient with the loops closed,
+* long enough for the slowest sample to come out of the start with CE_EN high
+optran 0 0 0 1u 60m 0
 op
 let cell_mv = 1000 * (v(we) - v(re))
 let iwe_na = 1e9 * i(vwe)

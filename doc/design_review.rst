@@ -235,3 +235,106 @@ unless it says otherwise, and its result is in the README's table of results.
        and is gated by EN.
      - startup (restart_cell_potential and restart_output rows after a 1 ms ramp and a 10 us dip at every
        corner), mismatch (operating point with EN high and no starting values inside the macro)
+   * - RV1
+     - serious
+     - With a plain class-A sink, gm2 follows 0.6 uA + IWE (2.6:1), so Gm and the control crossover at
+       1 uA and 100 pF rise to 2.4 Mrad/s, while a 2.5 Mohm res_high_po (2240 um, about 310 fF) puts the
+       first stage's output pole at 2 to 2.8 Mrad/s: 22 to 37 degrees on ideal models.
+     - The integrator's resistor is 3.2 Mohm (four 810 um res_high_po segments), so the first stage's
+       output pole is 4.3 to 6.6 Mrad/s, and the second stage is a fixed-tail transconductor, so Gm no
+       longer follows the sink current. The worst control margin in ctrl_loop is 56.8 degrees (ss_cold, 100
+       pF, 1 uA).
+     - loop (pm_control_deg at 1 uA and 100 pF, every corner)
+   * - RV2
+     - serious
+     - The regulation loop at 1 uA crosses near 3.8 Mrad/s with 6 pF on WE, so two amplifier poles at
+       10 Mrad/s leave 44 to 48 degrees, and 25 to 29 degrees at 100 pF where the control crossover sits
+       just below.
+     - The core makes WE its dominant pole (21.8 pF of MIM) and drives G through a follower, so the
+       regulation crossover at 1 uA is about 1.2 Mrad/s (RC rows).
+     - loop (pm_regulation_deg over the grid), core_loop
+   * - RV3
+     - serious
+     - The integrator's time constant is set by the lowest Gm, so with Gm falling to 0.05 mS at 10 nA the
+       tail after the 1 uA to 10 nA step is still 3.7 to 6 mV after 200 to 300 us, against the 3 mV row.
+     - The second stage is a fixed-tail NMOS pair into a 1:22 mirror that sinks CE, so Gm is flat within 6%
+       from 10 nA to 1 uA (0.10 to 0.135 mS). R C is 102 to 127 us (k of 1.0 to 1.7, short of the 1.5 to 2
+       asked for, because nine capacitor units put the ff_hot 1 uA step at -2.99 mV).
+     - reading (cell_potential_step row)
+   * - RV4
+     - serious
+     - An integrator reset to VSS must be lifted about 0.45 V through the series resistor after CE_EN,
+       which saturates the first stage (64 mV cell error) and takes 155 to 230 us, so READY and the
+       100 us row both fail.
+     - While CE_EN is low, a source follower holds the integrator node about 20 mV under the
+       transconductor's reference, and the sink, its mirror and the load are off. ctrl_settle wakes in 30
+       to 32 us.
+     - wakeup (settle_us, ready_error)
+   * - RV5
+     - serious
+     - A Miller capacitor around a replica of the class-A stage has no DC operating point, because the
+       replica shares the input that the loop sets for 0.6 uA + IWE. Its output sits at a rail and the
+       multiplication collapses (22 to 32 degrees at 10 nA).
+     - No replica. The integrator capacitor is six NMOS units of W 40 L 20 (36 pF) from the integrator node
+       to VSS, which sits near 0.9 V and stays in inversion. It closes around no stage, so the amplifier is
+       not Miller-compensated in the strict sense, and the schematic says so.
+     - loop (10 nA and 100 nA, 1 nF and above)
+   * - RV6
+     - serious
+     - A start-up whose detector is pulled by leakage alone re-arms in 0.75 to 7.5 ms after a dip, and one
+       not gated by EN injects through power-down.
+     - The detector compares two units on VGN, one with its source on the resistor, fed by a 2:1 PMOS
+       mirror (2.5 nA at tt), so it decides from the reference's own current, and its injector is in
+       series with an EN switch. bias_dip recovers in 0.6 to 7.4 us.
+     - startup (restart rows), supply (sleep_na), bias_dip, bias_ramp
+   * - RV7
+     - serious at Kp 2
+     - WE moves by about 340 mV/Kp over the current range, and both input pairs of the control amplifier
+       run off balance by that amount, which scales Gm by sech^2 and turns a tail-ratio error into
+       cell-potential error.
+     - The NMOS pair grew to W 6.4 L 7 so that its gm matches the PMOS pair's between ss_cold and ff_hot.
+       With WE 50 mV off VREF the error is -1.9 to 1.7 mV (ctrl_offset). At ss, 70 C and 1.62 V the 1 uA
+       step still ends 3.58 mV off, which is listed with the crossings.
+     - transfer (cell_error_max_mv), reading (cell_potential_step row)
+   * - RV8
+     - minor
+     - Driving 3 pF or more on G directly at 10 Mrad/s needs 2.4 to 4.8 uA per input device.
+     - A follower drives G (LVT NMOS, 1 uA). It keeps A below VDD - 0.2 V at ff_hot and 10 nA.
+     - supply (active_current), core_loop, crossings
+   * - RV9
+     - minor
+     - A class-A load left on while CE_EN is low pushes 14 pC into CE during the bias wait.
+     - CE_EN low cuts the load in its drain as well as the sink (ctrl_sleep: 10 to 50 pA on CE).
+     - wakeup
+   * - RV10
+     - minor
+     - A literal 1 uA VCASP replica would use up the current margin.
+     - The replica runs a one-tenth cascode at 100 nA.
+     - supply (active_current)
+   * - RC1
+     - serious
+     - The load resistor of the regulation amplifier (1.2 Mohm, about 150 fF) and the diodes that hold
+       VRA (0.7 to 0.8 Mohm) put a pole on A near 4.4 Mrad/s, which left 47.6 degrees at ss_cold, 1 uA and
+       100 pF, so a few fF of wiring would take it under 45.
+     - 5.4 pF of MIM from VRA to VDD holds VRA for AC: 56.9 degrees at that point in core_loop.
+     - core_loop, loop (pm_regulation_deg at 1 uA and 100 pF)
+   * - RC2
+     - minor
+     - With 21.8 pF on WE the regulation loop settles with a time constant of 20 to 28 us at 10 nA, so a
+       step to 10 nA takes about 100 us to 2% and a wake-up to a 10 nA reading about 140 us (estimate).
+       No row tests it.
+     - The reading and transfer benches hold their 10 nA steps 300 and 400 us. The datasheet will give
+       the settling time at 10 nA (listed in signoff/pending with the datasheet).
+     - reading, transfer
+   * - RC3
+     - minor
+     - The wakeup bench starts with WE near 0.9 V after its sleep, so the charge of the 21.8 pF on WE
+       from a fully discharged cell (25 to 31 pC) is never tested.
+     - Not built yet; the case is listed in signoff/pending.
+     - none yet
+   * - RC4
+     - minor
+     - With the gate of the VCASP drop device on VSS the sense array would sit in triode at 1 uA (1.0 to
+       1.6% transfer error at IOUT 0.3 V).
+     - The drop device's gate is on VCASP, so the sense drain sits 0.18 to 0.28 V below VDD at 1 uA.
+     - transfer (vout 0.3 V)

@@ -9,44 +9,46 @@ bench that showed it. All runs are on the schematics.
 Failures met on the way
 -----------------------
 
-Control loop woke the wrong way from a floating cell
-   In the first assembled wake-up, the class-A load of the control amplifier
-   was switched at its gate, by a pass device between IB and the load gate.
-   When CE_EN rose, the charge on the load gate was dumped onto IB, the bias
-   line of the whole amplifier dipped, and CE ran away before the first stage
-   had recovered. The switch (MPLDSW) now sits in the drain of the load, so
-   the load gate stays on IB all the time and nothing is shared at the edge.
+Regulation loop too slow for a current-driven CE
+   With CE driven as a current, only capacitance holds the cell's common
+   mode, so the regulation loop's plant is gm_sense/(s C). The first-cut core
+   gave 2.4 degrees at 1 uA and 100 pF with a stand-in for the control loop.
+   The core now has a follower on G and 21.8 pF on WE (furlet_core notes).
 
-Miller capacitor remembered the last reading
-   The Miller capacitor kept the voltage of the previous reading through
-   power-down, so the first microseconds after CE_EN depended on what was
-   read before, and a pre-bias of the output alone moved only one plate
-   (design review row P1). Both plates are now shorted while CE_EN is low
-   (MNCS1 to MPCS2), every wake-up starts from the same state, and the
-   planned pre-bias was dropped. The wakeup bench, which reads at 1 uA before
-   a full sleep, settles in 56.2 us at tt and 66.8 us at ss_cold.
+DC benches found no operating point
+   With the integrator at the control amplifier's first stage, Newton fails
+   on every closed-loop operating point of the macro, and ngspice's own
+   fallback, a 10 us transient, stopped with the cell at 0.16 V and the cell's
+   common mode above VDD. The mismatch, noise and loop benches now take their
+   operating point from a 5 ms transient (optran) and check the state they
+   reached: the cell potential, the WE current and the supply current. No
+   starting values inside the macro are given. The loop bench starts each
+   double layer charged to the set point (the vdl source of the bench cell),
+   so that 10 nF needs no longer transient.
 
-DC benches found states with the cell collapsed
-   The macro's DC equations have more than one solution: the reference can
-   be off, and there is a state with the cell potential near zero and a few
-   microamperes in WE. Newton iteration from ngspice's own starting point,
-   or from a starting point taken at another corner, falls into them. The
-   noise bench gave 0.0016 pA at ss_cold for that reason. The DC benches
-   (mismatch, loop, noise) now start from .nodeset cards that
-   scripts/nodeset.py takes from the settled end of benches/settle.sp at
-   each corner, chosen in the bench by vdd. The cards set only the starting
-   point.
+Loop bench froze its own inputs
+   The first loop bench broke the control amplifier's WE input with 1 GH and
+   1 F. Under a transient operating point the 1 F capacitor holds that input
+   at 0 V. The RE input now takes a series injection (the inputs are gates,
+   so this is exact), and the WE input is driven by a copy of WE that is
+   frozen at the operating point before the AC run. A second operating point
+   with the frozen copy must land within 1 mV of the first, or the run fails.
+   Freezing the regulation amplifier's input instead opens the regulation
+   loop at DC, and its common mode then drifts, so that loop takes a plain
+   series injection.
 
-Loop bench read a collapsed cell at 1 uA
-   With starting values settled at 100 nA only, the loop bench's operating
-   point at 1 uA fell into the collapsed state at tt and ss_cold. The control
-   loop gain then never reached unity, and the regulation margin read 22 to
-   30 degrees at every Cdl, which looked like a broken rule for Kp gm_sense
-   (Rs + 1/gm_CE). The settle bench now also runs at 10 nA and 1 uA, and
-   the loop bench's cards pick the nearest current. With the right operating
-   point the regulation margin at 1 uA is 67.5 degrees at 100 pF and tt, and
-   the smallest over the whole grid and all corners is 57.2 degrees (tt,
-   4.7 nF, 10 nA).
+Slow recovery from a supply ramp with CE_EN tied high
+   With the enables tied to a supply that ramps over 1 ms, the control
+   amplifier's first stage is not working until VDD is about 1.4 V, while
+   the class-A load already pushes current into CE. The cell's common mode
+   runs up to VDD, and the integrator starts from 0 V without its precharge,
+   which only acts while CE_EN is low. The first stage then recovers with
+   the 50 nA by which its PMOS tail exceeds its NMOS tail, so the cell is
+   held again 0.92 ms after the ramp ends at ss_cold (startup,
+   ramp_recovery_us). After a 10 us dip to 0.9 V it takes 35 us. The
+   restart rows read the cell 2 ms after the ramp. A clamp that lifts the
+   integrator node from VSS was tried on a copy and did not help, because
+   the first stage drives x low while VDD is below 1.4 V.
 
 Transfer sweep lost the cell near 0.6 uA
    A DC sweep of the Faradaic current, continued from the settled point at
@@ -80,32 +82,53 @@ Sequencer as transistors never reached CE_EN
    a rising clock edge, against the pin timing of the port gate (design
    review S4); EN now moves 25 to 30 ns after a rising edge in every bench.
 
-Starting points failed on a clean build
-   scripts/nodeset.py first wrote each settle deck from inside the parallel
-   runs, so the three corners of one current wrote the same file while
-   another run read it, and ngspice found an empty netlist (ss_cold, in the
-   first .ci/run on a fresh clone). Each deck is now written once before
-   the runs start.
-
 Limits still missed
 -------------------
 
-The figures are from ``signoff run signoff/furlet.toml`` on the schematics.
-No design attempt has been made on either row yet, so neither counts as out
-of reach.
+The figures are from ``signoff sim signoff/furlet.toml BENCH --corner CORNER`` on the schematics, one bench at
+one corner at a time, with this design.
 
-Control loop phase margin (row phase_margin_control, at least 45 degrees)
-   At 10 nA the regulated WE node is only held by 1/(Kp gm_sense), about
-   1 Mohm, so the cell adds a pole near (Kp gm_sense + 1/Rct)/Cdl inside the
-   control loop (design review C1). The loop bench gives 26.3 degrees at
-   10 nF and 10 nA at tt, 29.2 at ss_cold and 24.8 at ff_hot, and 36.2, 40.4
-   and 33.9 degrees at 4.7 nF. Every other point of the grid holds 46.5
-   degrees or more. Attempts: none yet. The first will be the structure the
-   review proposes (the control amplifier comparing RE with VSET alone, with
-   more regulation gain), which changes the architecture and is reviewed
-   before it is built.
+Phase margins (rows phase_margin_control and phase_margin_regulation, at least 45 degrees)
+   Attempt 1 (this design): CE driven as a current, the integrator at the
+   control amplifier's first stage, a follower on G and 21.8 pF on WE. The
+   control loop holds 56 degrees or more at every point that the loop bench
+   could measure (56.4 at ff_hot, 58.4 at tt and 61.1 at ss_cold, all at
+   100 pF and 1 uA). The regulation loop, measured with the control loop
+   closed, holds 52 to 62 degrees at 100 pF and at 1 uA, but falls at 100 nA
+   as Cdl grows: 43.1 (220 pF), 18.0 (470 pF), 3.1 (1 nF) and 2.4 degrees
+   (10 nF) at tt, and -0.6 degrees at 470 pF at ss_cold. At ss_cold the
+   bench finds no settled operating point at 100 nA from 1 nF and at 10 nA
+   from 2.2 nF, and a transient of the whole macro at 10 nF shows why: a
+   relaxation oscillation near 3 kHz, with IWE swinging from -77 to 422 nA
+   around its 10 nA set point. ff_hot holds 62 degrees or more everywhere
+   but 10 nF and 10 nA.
+
+   The cause is that both electrodes are now driven as currents. The double
+   layer only integrates IWE, so the control loop, which drives CE, can move
+   the cell potential only through the common mode, WE and the regulation
+   loop. The control loop therefore runs through the regulation loop, and
+   where the regulation loop is not much faster than the control loop
+   (100 nA, where C_WE puts its crossover near 50 kHz, with Cdl from 220 pF
+   up) the two interact. Trying a larger integrator capacitor (nine units)
+   or a smaller Kp (RL of 700 kohm) on copies of the netlist did not stop the
+   oscillation at ss_cold and 10 nF.
+
+   The next attempt should give each loop the electrode that acts on its own
+   variable: the control amplifier drives the sense device's gate, so that
+   it sets IWE and the double layer directly, and the regulation amplifier
+   drives CE as a current and holds the common mode (WE at VREF). This
+   changes the architecture again and gets its own review first.
+
+Gain and cell-potential error at 3 sigma (rows gain_error and cell_potential_error)
+   Attempt 1: the mirror is eight units of W 4 L 16 a side. Some seeded
+   samples do not reach the working state in the transient operating point,
+   because a start with CE_EN already high runs into the same slow recovery
+   as the supply ramp. With a 20 ms transient 4 of 30 samples at tt stayed
+   with the cell near 0.27 V. The bench now uses 60 ms. The samples that
+   settle give a gain error within -1.97% to 1.51% on the core alone (sigma
+   0.58%).
 
 Output noise (stretch row output_noise, at most 20 pA)
-   The noise bench gives 37.5 pA at tt, 32.5 pA at ss_cold and 41.2 pA at
-   ff_hot against a 17.9 pA budget. Which device sets it has not been
-   broken down yet. Attempts: none yet.
+   The noise bench gives 27.1 pA at tt, 26.5 pA at ss_cold and 27.6 pA at
+   ff_hot (first cut 37.5 pA at tt). The device breakdown has not been
+   recorded yet, so no attempt has been made on this row.

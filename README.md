@@ -3,8 +3,8 @@
 Furlet is a potentiostat hard macro on SKY130 (1.8 V devices) for an ingestible electrochemical sensor. It holds a
 three-electrode cell at the potential VREF - VSET and sources a 1:1 copy of the working-electrode current, 10 nA to
 1 uA, into the IOUT pin. Between samples it powers down with every cell pin in high impedance, and a small
-sequencer wakes it to a settled reading. This is a first cut: every block is drawn as transistors in xschem and
-judged on its schematic, and nothing is laid out yet.
+sequencer wakes it to a settled reading. Every block is drawn as transistors in xschem and judged on its
+schematic, and nothing is laid out yet.
 
 ```
              VDD                                         VDD
@@ -12,7 +12,7 @@ judged on its schematic, and nothing is laid out yet.
   VREF --[furlet_reg]--G--+--[sense]--[casc]-- WE          +--[copy]--[casc]-- IOUT
               ^           +-------------------------------'      (cascodes share VCASP)
               WE             furlet_reg + furlet_mirror = furlet_core
-  RE VSET WE VREF --[furlet_ctrl: diff-diff input, Miller, class A]-------------- CE
+  RE VSET WE VREF --[furlet_ctrl: diff-diff input, integrator, class-A current drive]-- CE
   [furlet_bias] beta multiplier --> IB_CTRL, IB_REG, IB_MIR (about 100 nA each)
   CLK RST_N EN DELAY[2:0] --[furlet_seq]--> BIAS_EN, CE_EN, READY
 ```
@@ -59,6 +59,8 @@ make test                            # pytest tests of the measurement code
 
 `make signoff` runs `signoff run` on each configuration in signoff/, and `.ci/run` does what a landing needs:
 build, print signoff/pending, sign off, and test. `make sim` takes any bench of signoff/furlet.toml and any corner.
+`make crossings` runs each block's shortest deck at the crossings of the ranges, outside CI, and prints a table for
+doc/notes/crossings.rst.
 
 ## Operation
 
@@ -90,12 +92,12 @@ DELAY codes 0 to 2 over the 5% clock tolerance.
 
 | Folder | Holds |
 |---|---|
-| cells/ | xschem leaf cells with symbols, and the scripts that typed out the larger ones |
+| cells/ | xschem leaf cells with their symbols, drawn by hand |
 | spice/ | furlet_core and the analog top furlet |
 | rtl/, flow/ | the sequencer and its Yosys mapping for transistor-level benches |
 | benches/ | one ngspice deck a row, the bench cell, post scripts and block decks (benches/blocks) |
 | gmid/ | the gm/ID sweep and look-up that the sizing comments quote |
-| scripts/ | block runner, sequencer netlister and the DC benches' starting points |
+| scripts/ | block runner, crossings runner and sequencer netlister |
 | signoff/ | the configuration, the copy of the locked limits, and pending |
 | doc/ | design review table and design notes with each failure met |
 | tests/ | pytest tests, with tests/cases and tests/faults |
