@@ -19,32 +19,40 @@ schematic, and nothing is laid out yet.
 
 ## Results
 
-Every figure is from the schematic (no layout yet), in the `signoff run signoff/furlet.toml` that `.ci/run` made on
-a fresh clone on 2026-12-24, at tt, ss_cold and ff_hot (table.md and values.csv in build/signoff/furlet/spec). The
-mismatch rows use 30 fixed-seed samples at tt.
+Every figure is from the schematic (no layout yet), from `signoff sim signoff/furlet.toml BENCH --corner CORNER`
+runs of this design, one bench at one corner, on 2026-12-25, at tt, ss_cold and ff_hot. The mismatch rows use 30
+fixed-seed samples at tt. The `signoff run` of `.ci/run` on a fresh clone makes the same figures in
+build/signoff/furlet/spec (table.md and values.csv).
 
 | Row | Limit | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
-| reading_tt | at most 3% | 0.061% | tt | reading | met |
-| reading | at most 3% | 0.171% | ss_cold | reading | met |
-| transfer_error | at most 3% | 0.205% | ss_cold, IOUT at 0.3 V | transfer | met |
-| transfer_error_30n (stretch) | at most 2% | 0.205% | ss_cold, IOUT at 0.3 V | transfer | met |
-| cell_potential_error | within 10 mV, 3 sigma | -6.93 to 8.26 mV | tt | mismatch | met |
-| gain_error | within 4%, 3 sigma | -3.70 to 3.98% | tt | mismatch | met, 0.02% to spare |
-| wakeup_time | at most 100 us | 67.3 us | ss_cold (56.7 at tt, 49.5 at ff_hot) | wakeup | met |
-| ready_error (own row) | at most 2% | 1.06% | ss_cold | wakeup | met |
-| phase_margin_control | at least 45 deg | 24.8 deg | ff_hot, 10 nF, 10 nA | loop | **open** |
-| phase_margin_regulation | at least 45 deg | 57.2 deg | tt, 4.7 nF, 10 nA | loop | met |
-| reference_startup | at most 20 us | 2.77 us | ss_cold | startup | met |
-| active_current | at most 6 uA | 4.05 uA | tt | supply | met |
-| powerdown_current | at most 50 nA | 3.45 nA | ff_hot | supply | met |
-| output_noise (stretch) | at most 20 pA | 41.2 pA | ff_hot (37.5 at tt) | noise | **open** |
+| reading_tt | at most 3% | 0.20% | tt | reading | met |
+| reading | at most 3% | 0.43% | ss_cold | reading | met |
+| cell_potential_step (own row) | at most 3 mV | 1.58 mV | ff_hot (1.44 at ss_cold) | reading | met |
+| transfer_error | at most 3% | 0.034% | ss_cold, IOUT at 0.3 V | transfer | met |
+| transfer_error_30n (stretch) | at most 2% | 0.034% | ss_cold, IOUT at 0.3 V | transfer | met |
+| cell_potential_error | within 10 mV, 3 sigma | no value | tt | mismatch | **open**, 4 of 30 samples latch |
+| gain_error | within 4%, 3 sigma | no value | tt | mismatch | **open**, same samples |
+| wakeup_time | at most 100 us | 73.5 us | ss_cold (70.4 at tt, 63.6 at ff_hot) | wakeup | met |
+| ready_error (own row) | at most 2% | 0.62% | tt | wakeup | met |
+| phase_margin_control | at least 45 deg | 56.4 deg where measured | ff_hot, 100 pF, 1 uA | loop | **open**, no operating point at 11 of 63 points |
+| phase_margin_regulation | at least 45 deg | -0.6 deg | ss_cold, 470 pF, 100 nA | loop | **open** |
+| reference_startup | at most 20 us | 6.76 us | ss_cold | startup | met |
+| restart_cell_potential (own row) | at most 3 mV | 0.64 mV | tt | startup | met |
+| restart_output (own row) | at most 3% | 0.0032% | ss_cold | startup | met |
+| collapse_recovery (own row) | at most 3 mV | 1.16 mV | ss_cold | collapse | met |
+| active_current | at most 6 uA | 4.74 uA | tt | supply | met |
+| powerdown_current | at most 50 nA | 3.55 nA | ff_hot | supply | met |
+| output_noise (stretch) | at most 20 pA | 27.6 pA | ff_hot (27.1 at tt) | noise | **open** |
 | model_agreement | at most 0.5 pp | | | model | not built |
 | sequencer_bench, sequencer_reset | no failure | | | sequencer | not built |
 | flow_routing, flow setup and hold | no violation, slack 0 or more | | | flow | not built |
 
-The control loop misses its margin only at 10 nA with 4.7 nF and 10 nF, where WE is held softly and the cell
-adds a low pole in the loop. signoff/pending lists this and every other open item, with its reason.
+The control loop now drives CE as a current, and it holds 56 degrees or more wherever the loop bench finds the
+operating point. With both electrodes driven as currents, the control loop acts on the cell through the regulation
+loop, and at 100 nA with Cdl from 220 pF up the regulation loop loses its margin; at ss_cold and 10 nF the macro
+oscillates near 3 kHz. doc/notes/furlet_top.rst records the attempt and the next one, and signoff/pending lists
+this and every other open item, with its reason.
 
 ## Commands
 
