@@ -20,9 +20,11 @@ schematic, and nothing is laid out yet.
 ## Results
 
 Every figure is from the schematic (no layout yet), from `signoff sim signoff/furlet.toml BENCH --corner CORNER`
-runs of this design, one bench at one corner, on 2026-12-25, at tt, ss_cold and ff_hot. The mismatch rows use 30
-fixed-seed samples at tt. The `signoff run` of `.ci/run` on a fresh clone makes the same figures in
-build/signoff/furlet/spec (table.md and values.csv).
+runs of this design, one bench at one corner, on 2026-12-25, at tt, ss_cold and ff_hot, and the `signoff run` that
+`.ci/run` then made on a fresh clone gave the same worst figures (table.md and values.csv in
+build/signoff/furlet/spec). The mismatch rows use 30 fixed-seed samples at tt. That `.ci/run` took 34 minutes on
+8 cores, over the 30 minutes aimed at; the loop bench (two 5 ms transient operating points at each of 63 points a
+corner) and the 60 ms operating points of the mismatch samples take most of it.
 
 | Row | Limit | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -35,7 +37,7 @@ build/signoff/furlet/spec (table.md and values.csv).
 | gain_error | within 4%, 3 sigma | no value | tt | mismatch | **open**, same samples |
 | wakeup_time | at most 100 us | 73.5 us | ss_cold (70.4 at tt, 63.6 at ff_hot) | wakeup | met |
 | ready_error (own row) | at most 2% | 0.62% | tt | wakeup | met |
-| phase_margin_control | at least 45 deg | 56.4 deg where measured | ff_hot, 100 pF, 1 uA | loop | **open**, no operating point at 11 of 63 points |
+| phase_margin_control | at least 45 deg | 56.4 deg where measured | ff_hot, 100 pF, 1 uA | loop | **open**, no operating point at 12 of 63 points |
 | phase_margin_regulation | at least 45 deg | -0.6 deg | ss_cold, 470 pF, 100 nA | loop | **open** |
 | reference_startup | at most 20 us | 6.76 us | ss_cold | startup | met |
 | restart_cell_potential (own row) | at most 3 mV | 0.64 mV | tt | startup | met |
