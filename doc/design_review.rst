@@ -203,7 +203,8 @@ unless it says otherwise, and its result is in the README's table of results.
      - The build step is gone. Each DC bench sets the cell's own nodes in the deck, checks the cell
        potential, the WE current and the supply current, and prints an error instead of figures when
        the operating point is not the working state. The collapse bench releases the macro from the
-       collapsed state with a small kick.
+       collapsed state with a small kick, and recovers at all three corners. Four of 30 mismatch
+       samples still settle in a second state (cell near 0.27 V), which is open.
      - mismatch, loop, noise (state checks), collapse (collapse_recovery row)
    * - R5
      - minor

@@ -120,13 +120,15 @@ Phase margins (rows phase_margin_control and phase_margin_regulation, at least 4
    changes the architecture again and gets its own review first.
 
 Gain and cell-potential error at 3 sigma (rows gain_error and cell_potential_error)
-   Attempt 1: the mirror is eight units of W 4 L 16 a side. Some seeded
-   samples do not reach the working state in the transient operating point,
-   because a start with CE_EN already high runs into the same slow recovery
-   as the supply ramp. With a 20 ms transient 4 of 30 samples at tt stayed
-   with the cell near 0.27 V. The bench now uses 60 ms. The samples that
-   settle give a gain error within -1.97% to 1.51% on the core alone (sigma
-   0.58%).
+   Attempt 1: the mirror is eight units of W 4 L 16 a side. Four of the 30
+   seeded samples at tt (10, 17, 18 and 28) end with the cell near 0.27 V and
+   about -125 nA in WE, with a 5 ms, a 20 ms and a 60 ms transient operating
+   point alike, so they have found a second DC state that holds, a latch that
+   the collapse bench does not reach at nominal. The latch appears under the
+   sign-off's HSPICE-compatible mode; the same deck run in ngspice's own mode
+   lands in the working state. The circuit must prevent it, and that is not
+   done yet. The core alone, with a stand-in for the control loop, gives a
+   gain error within -1.97% to 1.51% at 3 sigma (sigma 0.58%).
 
 Output noise (stretch row output_noise, at most 20 pA)
    The noise bench gives 27.1 pA at tt, 26.5 pA at ss_cold and 27.6 pA at
