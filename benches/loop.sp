@@ -40,7 +40,6 @@ vinject_r we_in_r we_r dc 0 ac 1
 .nodeset v(we_r)=1.0 v(re_r)=0.5 v(ce_r)=0.5 v(xcell_r.interface)=0.5
 
 .csparam iwe_set={iwe}
-.csparam cdl_set={cdl}
 
 .control
 set num_threads=1

@@ -32,7 +32,7 @@ hsense sense 0 viout 1e9
 set num_threads=1
 
 * Newton does not find this operating point, so it comes from a 60 ms transient with the loops closed,
-* long enough for the slowest sample to come out of the start with CE_EN high
+* as long as the mismatch bench's, which a start with CE_EN high can need
 optran 0 0 0 1u 60m 0
 op
 let cell_mv = 1000 * (v(we) - v(re))

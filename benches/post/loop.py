@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Phase and gain margins from the loop bench's complex loop gains, written by ngspice's wrdata with vector names."""
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -37,8 +36,8 @@ def wrap(degrees):
     return 180.0 - (180.0 - degrees) % 360.0
 
 
-def crossings(frequency, level):
-    """(index, share) of every crossing of zero by level between neighbouring points, in log frequency."""
+def crossings(level):
+    """(index, share) of every crossing of zero by level between neighbouring points."""
     found = []
     for index in range(1, len(level)):
         low, high = level[index - 1], level[index]
@@ -65,7 +64,7 @@ def margins(frequency, gain):
     if magnitude[-1] >= 1:
         raise ValueError(f"loop gain is still {magnitude[-1]:.3g} at {frequency[-1]:.3g} Hz, so the sweep ends before the crossover")
     decibels = 20 * np.log10(magnitude)
-    unity = crossings(frequency, decibels)
+    unity = crossings(decibels)
     if not unity:
         raise ValueError("loop gain never reaches 1, so the loop holds nothing")
     phase = np.degrees(np.unwrap(np.angle(gain)))
