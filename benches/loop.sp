@@ -44,19 +44,31 @@ vinject_r we_in_r we_r dc 0 ac 1
 .control
 set num_threads=1
 
-* Newton does not find this operating point, so it comes from a 5 ms transient with both loops closed,
-* in which each double layer starts charged to the set point
-optran 0 0 0 1u 5m 0
-op
-let cell_c_mv = 1000 * (v(we_c) - v(re_c))
-let cell_r_mv = 1000 * (v(we_r) - v(re_r))
-let iwe_c = i(vwe_c) / iwe_set
-let iwe_r = i(vwe_r) / iwe_set
-let supply_ua = -1e6 * i(vvdd)
+* Newton does not find this operating point, so it comes from a transient with both loops closed, in
+* which each double layer starts charged to the set point. The power-up with CE_EN high overshoots a
+* 10 nF cell, which then relaxes through Rct, so a run that is not settled after 5 ms gets 30 ms.
+set working = 0
+foreach tstop 5m 30m
+  if $working = 0
+    optran 0 0 0 1u $tstop 0
+    op
+    let cell_c_mv = 1000 * (v(we_c) - v(re_c))
+    let cell_r_mv = 1000 * (v(we_r) - v(re_r))
+    let iwe_c = i(vwe_c) / iwe_set
+    let iwe_r = i(vwe_r) / iwe_set
+    let supply_ua = -1e6 * i(vvdd)
+
+    * working state in both copies: cell held, the set current in WE, references running
+    if (abs(cell_c_mv - 500) < 50) and (abs(cell_r_mv - 500) < 50) and (abs(iwe_c - 1) < 0.5) and (abs(iwe_r - 1) < 0.5) and (supply_ua > 3)
+      set working = 1
+    end
+  end
+end
 print cell_c_mv cell_r_mv iwe_c iwe_r supply_ua
 
-* working state in both copies: cell held, the set current in WE, references running
-if (abs(cell_c_mv - 500) < 50) and (abs(cell_r_mv - 500) < 50) and (abs(iwe_c - 1) < 0.5) and (abs(iwe_r - 1) < 0.5) and (supply_ua > 3)
+if $working = 1
+  set cell_ref = "$&cell_c_mv"
+
   * freeze the control amplifier's WE input; both loops stay closed, so the next point is the same
   let we_c_op = v(we_c)
   alter ecopy_c gain=0
@@ -64,7 +76,7 @@ if (abs(cell_c_mv - 500) < 50) and (abs(cell_r_mv - 500) < 50) and (abs(iwe_c - 
   op
   let frozen_c_mv = 1000 * (v(we_c) - v(re_c))
   print frozen_c_mv
-  if abs(frozen_c_mv - op1.cell_c_mv) > 1
+  if abs(frozen_c_mv - $cell_ref) > 1
     echo "error: the operating point moved when WE was frozen"
     quit
   end

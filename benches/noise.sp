@@ -31,17 +31,25 @@ hsense sense 0 viout 1e9
 .control
 set num_threads=1
 
-* Newton does not find this operating point, so it comes from a 60 ms transient with the loops closed,
-* as long as the mismatch bench's, which a start with CE_EN high can need
-optran 0 0 0 1u 60m 0
-op
-let cell_mv = 1000 * (v(we) - v(re))
-let iwe_na = 1e9 * i(vwe)
-let supply_ua = -1e6 * i(vvdd)
+* Newton does not find this operating point, so it comes from a transient with the loops closed. The
+* power-up with CE_EN high overshoots the cell, so a run that is not settled after 5 ms gets 60 ms.
+set working = 0
+foreach tstop 5m 60m
+  if $working = 0
+    optran 0 0 0 1u $tstop 0
+    op
+    let cell_mv = 1000 * (v(we) - v(re))
+    let iwe_na = 1e9 * i(vwe)
+    let supply_ua = -1e6 * i(vvdd)
+    if (abs(cell_mv - 500) < 50) and (abs(iwe_na - 100) < 20) and (supply_ua > 1.5)
+      set working = 1
+    end
+  end
+end
 print cell_mv iwe_na supply_ua
 
 * working state: cell held, current in WE, reference running
-if (abs(cell_mv - 500) < 50) and (abs(iwe_na - 100) < 20) and (supply_ua > 1.5)
+if $working = 1
   noise v(sense) vset dec 20 1 1k
   setplot noise2
   let out_pa_rms = 1e3 * onoise_total

@@ -16,8 +16,8 @@ C {ipin.sym} 40 1160 0 0 {name=p3 lab=EN}
 C {ipin.sym} 440 1160 0 0 {name=p4 lab=CE_EN}
 C {ipin.sym} 1940 -440 0 0 {name=p5 lab=RE}
 C {ipin.sym} 2300 -440 0 1 {name=p6 lab=VSET}
-C {ipin.sym} 2240 -200 0 0 {name=p7 lab=WE}
-C {ipin.sym} 1840 -200 0 0 {name=p8 lab=VREF}
+C {ipin.sym} 1500 100 0 0 {name=p7 lab=WE}
+C {ipin.sym} 1500 -200 0 0 {name=p8 lab=VREF}
 C {iopin.sym} 4800 300 0 0 {name=p9 lab=OUT}
 C {iopin.sym} -200 -860 0 1 {name=p10 lab=IB}
 N -200 -900 4800 -900 {}
@@ -500,7 +500,7 @@ N 1360 800 1400 800 {}
 C {lab_pin.sym} 1400 800 0 1 {name=l17 lab=VSS}
 N 1740 -860 2380 -860 {}
 C {lab_pin.sym} 1740 -860 0 0 {name=l18 lab=vbt}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -800 0 0 {name=MPTL4[4:0]
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -800 0 0 {name=MPTL4[1:0]
 W=1
 L=8
 nf=1
@@ -514,7 +514,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -740 0 0 {name=MPTL3[4:0]
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -740 0 0 {name=MPTL3[1:0]
 W=1
 L=8
 nf=1
@@ -528,7 +528,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -680 0 0 {name=MPTL2[4:0]
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -680 0 0 {name=MPTL2[1:0]
 W=1
 L=8
 nf=1
@@ -542,7 +542,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -620 0 0 {name=MPTL1[4:0]
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -620 0 0 {name=MPTL1[1:0]
 W=1
 L=8
 nf=1
@@ -566,12 +566,13 @@ N 1820 -740 1860 -740 {}
 N 1820 -680 1860 -680 {}
 N 1820 -620 1860 -620 {}
 N 1860 -620 1860 -900 {}
-T {top sources, five stacks of
-4 x W 1 L 8 a side, 250 nA.
+T {top sources, two stacks of
+4 x W 1 L 8 a side, 100 nA. They
+carry only the cascode current now.
 As L 32 they run at low gm/ID,
 which keeps their mismatch near
 0.6 mV at the input} 1540 -780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -800 0 0 {name=MPTR4[4:0]
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -800 0 0 {name=MPTR4[1:0]
 W=1
 L=8
 nf=1
@@ -585,7 +586,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -740 0 0 {name=MPTR3[4:0]
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -740 0 0 {name=MPTR3[1:0]
 W=1
 L=8
 nf=1
@@ -599,7 +600,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -680 0 0 {name=MPTR2[4:0]
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -680 0 0 {name=MPTR2[1:0]
 W=1
 L=8
 nf=1
@@ -613,7 +614,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -620 0 0 {name=MPTR1[4:0]
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -620 0 0 {name=MPTR1[1:0]
 W=1
 L=8
 nf=1
@@ -638,9 +639,9 @@ N 2420 -680 2460 -680 {}
 N 2420 -620 2460 -620 {}
 N 2460 -620 2460 -900 {}
 T {matched to the left stacks} 2480 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -800 0 0 {name=MPT[4:0]
-W=1
-L=8
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -800 0 0 {name=MPT[8:0]
+W=2
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -659,7 +660,7 @@ N 2120 -800 2160 -800 {}
 C {lab_pin.sym} 2160 -800 0 1 {name=l20 lab=VDD}
 N 2120 -770 2120 -500 {}
 C {lab_pin.sym} 2120 -500 0 1 {name=l21 lab=tailp}
-T {PMOS tail, five units, 250 nA} 2140 -740 0 0 0.2 0.2 {}
+T {RE tail: nine units W 2 L 16 at 28 nA, 250 nA} 2140 -885 0 0 0.2 0.2 {}
 N 2020 -500 2220 -500 {}
 N 2020 -500 2020 -470 {}
 N 2220 -500 2220 -470 {}
@@ -740,76 +741,6 @@ C {lab_pin.sym} 2460 -520 0 1 {name=l25 lab=VDD}
 T {PMOS cascodes W 4 L 1:
 gm/ID 17.5 at 37 nA/um,
 L 1 (pfet tt)} 2480 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -200 0 0 {name=MNREF
-W=6.4
-L=7
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1920 -230 1920 -570 {}
-N 1920 -570 1820 -570 {}
-C {lab_pin.sym} 1920 -570 0 1 {name=l26 lab=tl}
-N 1840 -200 1880 -200 {}
-N 1920 -200 1960 -200 {}
-C {lab_pin.sym} 1960 -200 0 1 {name=l27 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 -200 0 0 {name=MNWE
-W=6.4
-L=7
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 2320 -230 2320 -570 {}
-N 2320 -570 2420 -570 {}
-C {lab_pin.sym} 2320 -570 0 0 {name=l28 lab=tr}
-N 2240 -200 2280 -200 {}
-N 2320 -200 2360 -200 {}
-C {lab_pin.sym} 2360 -200 0 1 {name=l29 lab=VSS}
-T {WE pair W 6.4 L 7, 45 um^2, 100 nA a side:
-gm/ID 22 at 16 nA/um (L 8 table, nfet tt).
-W sets its gm to the RE pair's, so that WE
-away from VREF costs little cell potential
-at every corner} 1480 -130 0 0 0.2 0.2 {}
-N 1920 -170 1920 -120 {}
-N 1920 -120 2320 -120 {}
-N 2320 -170 2320 -120 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 0 0 0 {name=MNT[3:0]
-W=0.5
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 2100 -120 2100 -30 {}
-C {lab_pin.sym} 2100 -120 0 1 {name=l30 lab=tailn}
-C {lab_pin.sym} 2060 0 0 0 {name=l31 lab=vbn}
-N 2100 0 2140 0 {}
-C {lab_pin.sym} 2140 0 0 1 {name=l32 lab=VSS}
-N 2100 30 2100 900 {}
-T {NMOS tail, four units, 200 nA.
-Both tails come from the IB diode} 2160 40 0 0 0.2 0.2 {}
 N 1820 -490 1820 270 {}
 N 2420 -490 2420 270 {}
 N 2020 -410 2020 345 {}
@@ -1650,3 +1581,280 @@ T {x to VSS in
 power-down} 2620 100 0 0 0.2 0.2 {}
 T {one unit, 50 nA
 through MNFR and vr} 3170 -780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -700 0 0 {name=MPTRIM1
+W=1
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -640 0 0 {name=MPTRIM2
+W=1
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -580 0 0 {name=MPTRIM3
+W=1
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 2220 -550 2220 -540 {}
+N 2220 -540 2120 -540 {}
+N 2220 -730 2220 -750 {}
+N 2220 -750 2260 -750 {}
+N 2220 -700 2260 -700 {}
+N 2220 -640 2260 -640 {}
+N 2220 -580 2260 -580 {}
+N 2260 -580 2260 -750 {}
+C {lab_pin.sym} 2260 -750 0 1 {name=l104 lab=VDD}
+N 2180 -700 2150 -700 {}
+N 2180 -640 2150 -640 {}
+N 2180 -580 2150 -580 {}
+N 2150 -580 2150 -700 {}
+C {lab_pin.sym} 2150 -700 0 0 {name=l105 lab=IB}
+T {trim, three W 1 L 16 in series, 8 nA:
+the RE pair runs 3.5% above the WE pair,
+so the stage's common-mode gain is
+positive and the loop also holds the
+cell's common mode} 2280 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1960 -160 0 0 {name=MPREF
+W=35
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1980 -190 1980 -230 {}
+N 1980 -230 2280 -230 {}
+N 2280 -230 2280 -190 {}
+N 1980 -160 2000 -160 {}
+N 2000 -160 2000 -230 {}
+N 1980 -130 1980 345 {}
+N 1940 -160 1900 -160 {}
+C {lab_pin.sym} 1900 -160 0 0 {name=l106 lab=vref_s}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -160 0 1 {name=MPWE
+W=35
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 2280 -160 2260 -160 {}
+N 2260 -160 2260 -230 {}
+N 2280 -130 2280 345 {}
+N 2320 -160 2360 -160 {}
+C {lab_pin.sym} 2360 -160 0 1 {name=l107 lab=we_s}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -290 0 0 {name=MPTW[8:0]
+W=2
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 2120 -260 2120 -230 {}
+N 2120 -320 2120 -350 {}
+N 2120 -350 2160 -350 {}
+N 2120 -290 2160 -290 {}
+N 2160 -290 2160 -350 {}
+C {lab_pin.sym} 2160 -350 0 1 {name=l108 lab=VDD}
+N 2080 -290 2040 -290 {}
+C {lab_pin.sym} 2040 -290 0 0 {name=l109 lab=IB}
+T {WE pair, the RE pair's twin
+on the shifted WE and VREF.
+Tail nine units W 2 L 16, 250 nA} 2380 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 -200 0 0 {name=MNFREF
+W=10
+L=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1580 -230 1580 -260 {}
+C {lab_pin.sym} 1580 -260 0 1 {name=l110 lab=VDD}
+N 1580 -200 1620 -200 {}
+N 1620 -200 1620 -120 {}
+N 1580 -170 1580 -90 {}
+N 1580 -120 1640 -120 {}
+C {lab_pin.sym} 1640 -120 0 1 {name=l111 lab=vref_s}
+N 1540 -200 1500 -200 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 -60 0 0 {name=MNSREF
+W=5
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1540 -60 1500 -60 {}
+C {lab_pin.sym} 1500 -60 0 0 {name=l112 lab=vbn}
+N 1580 -60 1620 -60 {}
+C {lab_pin.sym} 1620 -60 0 1 {name=l113 lab=VSS}
+N 1580 -30 1580 -10 {}
+N 1580 -10 1620 -10 {}
+C {lab_pin.sym} 1620 -10 0 1 {name=l114 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 100 0 0 {name=MNFWE
+W=10
+L=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1580 70 1580 40 {}
+C {lab_pin.sym} 1580 40 0 1 {name=l115 lab=VDD}
+N 1580 100 1620 100 {}
+N 1620 100 1620 180 {}
+N 1580 130 1580 210 {}
+N 1580 180 1640 180 {}
+C {lab_pin.sym} 1640 180 0 1 {name=l116 lab=we_s}
+N 1540 100 1500 100 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 240 0 0 {name=MNSWE
+W=5
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1540 240 1500 240 {}
+C {lab_pin.sym} 1500 240 0 0 {name=l117 lab=vbn}
+N 1580 240 1620 240 {}
+C {lab_pin.sym} 1620 240 0 1 {name=l118 lab=VSS}
+N 1580 270 1580 290 {}
+N 1580 290 1620 290 {}
+C {lab_pin.sym} 1620 290 0 1 {name=l119 lab=VSS}
+T {level shift: matched NMOS followers
+W 10 L 10, 100 um^2 so that they add
+0.5 mV sigma at the input. Each sits in
+its own deep n-well with bulk on source:
+with bulk on VSS the body effect cut the
+WE path's gain to about 0.8. Sinks
+W 5 L 20 on vbn, 100 nA, 100 um^2.
+Off in power-down with vbn} 1250 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2720 -500 0 0 {name=MPCMSW
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2720 -420 0 0 {name=MNCM
+W=0.42
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2740 -530 2740 -550 {}
+N 2740 -550 2780 -550 {}
+N 2740 -500 2780 -500 {}
+N 2780 -500 2780 -550 {}
+C {lab_pin.sym} 2780 -550 0 1 {name=l120 lab=VDD}
+N 2700 -500 2670 -500 {}
+C {lab_pin.sym} 2670 -500 0 0 {name=l121 lab=ceb}
+N 2740 -470 2740 -450 {}
+N 2740 -390 2740 -360 {}
+N 2740 -360 2780 -360 {}
+C {lab_pin.sym} 2780 -360 0 1 {name=l122 lab=br}
+N 2740 -420 2780 -420 {}
+C {lab_pin.sym} 2780 -420 0 1 {name=l123 lab=VSS}
+N 2700 -420 2670 -420 {}
+C {lab_pin.sym} 2670 -420 0 0 {name=l124 lab=RE}
+T {common-mode clamp W 0.42 L 8: with the
+cell's common mode run up, both pairs saturate
+against each other and x gets only the trim's
+8 nA. Once RE is a threshold above br (about
+0.2 V), MNCM feeds br, the fold lifts x and the
+sink turns on. Long and narrow, so that at
+RE = 0.55 V and ff_hot it leaks under 1 nA.
+Cut with CE_EN low} 2820 -560 0 0 0.2 0.2 {}
+N 1880 -570 1820 -570 {}
+N 2360 -570 2420 -570 {}
+C {lab_pin.sym} 1880 -570 0 1 {name=l125 lab=tl}
+C {lab_pin.sym} 2360 -570 0 0 {name=l126 lab=tr}
+C {lab_pin.sym} 2120 -230 0 1 {name=l127 lab=tailw}

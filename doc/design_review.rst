@@ -8,7 +8,9 @@ with small simulations of the sequencer (S1 to S4). A planned pre-bias of the co
 for a faster wake-up was reviewed with worked numbers before it was built (P1 to P3). A second look at the
 first cut, with its netlists, waveforms and a few cases that no bench ran, found R1 to R9. The control loop
 that drives CE as a current was reviewed by hand and on ideal small-signal models before it was built (RV1
-to RV10), and so was the core that changed with it (RC rows). Each row gives the failing case, its severity,
+to RV10), and so was the core that changed with it (RC rows). The control amplifier's first stage, changed
+to two PMOS pairs with a common-mode gain of set sign after the loop bench failed, was reviewed again with
+device runs and a small-signal model before it was built in full (RW rows). Each row gives the failing case, its severity,
 the fix or the reason for none, and the run that covers it. A run named here is a bench of signoff/furlet.toml
 unless it says otherwise, and its result is in the README's table of results.
 
@@ -181,7 +183,8 @@ unless it says otherwise, and its result is in the README's table of results.
        driven as a voltage, V(RE) - V(WE) = V(CE)(Rs + Zdl)/(R_WE + Rs + Zdl) with R_WE near 1 Mohm at
        10 nA, a lag spanning about 900.
      - CE is driven as a current by the class-A stage, with no capacitor around it, and the integrator
-       sits at the first stage's output with its series resistor (furlet_ctrl).
+       sits at the first stage's output with its series resistor (furlet_ctrl). With both electrodes
+       driven as currents the first stage also needs a common-mode gain of positive sign (RW1 to RW5).
      - loop (both margins over the 21-point grid at three corners), wakeup, reading
    * - R2
      - serious
@@ -204,7 +207,8 @@ unless it says otherwise, and its result is in the README's table of results.
        potential, the WE current and the supply current, and prints an error instead of figures when
        the operating point is not the working state. The collapse bench releases the macro from the
        collapsed state with a small kick, and recovers at all three corners. Four of 30 mismatch
-       samples still settle in a second state (cell near 0.27 V), which is open.
+       samples of the previous first stage settled in a second state (cell near 0.27 V). Their cause was
+       the stage's common-mode gain (RW rows), and with the present stage all 30 settle.
      - mismatch, loop, noise (state checks), collapse (collapse_recovery row)
    * - R5
      - minor
@@ -331,11 +335,49 @@ unless it says otherwise, and its result is in the README's table of results.
      - minor
      - The wakeup bench starts with WE near 0.9 V after its sleep, so the charge of the 21.8 pF on WE
        from a fully discharged cell (25 to 31 pC) is never tested.
-     - Not built yet; the case is listed in signoff/pending.
-     - none yet
+     - A bench of the project's own wakes the macro at 100 nA with every cell pin and the double layer
+       at 0 V, and again at VDD, at every corner. The VDD case first took 187 us at ss_cold, because the
+       common mode stalled with RE near 1.0 V; the clamp into the fold now brings it down (furlet_ctrl
+       notes), and every case settles in 66 to 76 us.
+     - wakeup_discharged (wakeup_discharged_time and wakeup_discharged_ready rows)
    * - RC4
      - minor
      - With the gate of the VCASP drop device on VSS the sense array would sit in triode at 1 uA (1.0 to
        1.6% transfer error at IOUT 0.3 V).
      - The drop device's gate is on VCASP, so the sense drain sits 0.18 to 0.28 V below VDD at 1 uA.
      - transfer (vout 0.3 V)
+   * - RW1
+     - serious
+     - With the level-shift followers' bulk on VSS, body effect leaves them a gain of 0.82, so the WE path
+       loses 18% and eps is 19 to 25%. At WE 25 to 45 mV from VREF that puts the cell potential 5 to
+       11 mV off, against the 3 mV row.
+     - Each follower has its bulk on its source, in its own deep n-well (gain 0.993 in the device run).
+       The loop bench's cell error against V(WE) - VREF gives eps of 3.6 to 3.9% at the three corners.
+     - loop (cell_c_mv at 10 nA and 1 uA), reading (cell_potential_step)
+   * - RW2
+     - serious
+     - eps is not fixed by unit counts: a W 1 L 32 trim carries 20 to 25 nA, not 12 nA, so the tail ratio
+       moves from 4.0% to 9.9% over the corners, and the RE tail has only 0.12 V at ss_cold.
+     - The tails are nine W 2 L 16 units each and the trim three W 1 L 16 in series (about 8 nA). The
+       loop bench gives eps 3.9% (tt), 3.6% (ss_cold) and 3.9% (ff_hot), and the cell errors stay within
+       -1.2 to +1.8 mV. The RE tail's headroom at ss_cold is unchanged from the previous stage.
+     - loop, reading (cell_potential_step at every corner)
+   * - RW3
+     - minor
+     - WE swings about 90 mV over 10 nA to 1 uA, not 50 mV, so a 5% eps would cost 2.3 mV of the 3 mV row.
+     - eps was set near 3.5%. The loop bench puts WE 24 to 47 mV above VREF at 10 nA and 24 to 30 mV
+       below at 1 uA over the corners, and the worst cell error after a step is 2.81 mV (ss_cold).
+     - reading (cell_potential_step), loop
+   * - RW4
+     - serious if the top devices are fixed sources
+     - With 100 nA top sources the stage sources at most 100 nA into x, against 250 nA before, which could
+       slow the wake-up.
+     - The wake-up direction needs x to rise by about 0.3 V above vr, which the 100 nA through R gives
+       (0.32 V). wakeup_time is 66 to 76 us over the three corners, ready_error at most 0.41%.
+     - wakeup
+   * - RW5
+     - minor
+     - The offset count left out the follower sinks (0.36 mV sigma), so the stage is 1.46 mV sigma, about
+       4.4 mV at 3 sigma.
+     - None needed. The mismatch bench gives 6.4 mV at 3 sigma for the whole macro (30 samples, tt).
+     - mismatch (cell_potential_error)

@@ -25,6 +25,12 @@ DECKS = {
     "furlet_seq": "benches/blocks/seq_wake_fast.sp",
 }
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+ERROR = re.compile(r"^error\b", re.I)
+
+
+def error_lines(text):
+    """Lines in which ngspice or a deck reports an error; a figure such as error_pct is not one."""
+    return [line for line in text.split("\n") if ERROR.match(line)]
 
 
 def run(block, crossing):
@@ -36,7 +42,7 @@ def run(block, crossing):
     log = blocksim.run_folder(deck, corner, temp, vdd, passives) / "run.log"
     text = log.read_text() if log.exists() else ""
     figures = {match[1]: match[2] for match in map(FIGURE.match, text.split("\n")) if match}
-    errors = [line for line in text.split("\n") if line.lower().startswith("error")]
+    errors = error_lines(text)
     return block, crossing, status, figures, errors
 
 
@@ -50,7 +56,7 @@ def main(argv=None):
     lines = ["| Block | Deck | Crossing | Result | Figures |", "|---|---|---|---|---|"]
     failed = 0
     for block, crossing, status, figures, errors in results:
-        result = "ran" if status == 0 and not errors else "failed"
+        result = "ran" if status == 0 and figures and not errors else "failed"
         failed += result == "failed"
         shown = ", ".join(f"{name} {value}" for name, value in figures.items()) or "; ".join(errors) or "no figure"
         lines.append(f"| {block} | {Path(DECKS[block]).name} | {crossing} | {result} | {shown} |")

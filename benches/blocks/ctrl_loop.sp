@@ -32,7 +32,7 @@ cwe_core we 0 22p
 
 .nodeset v(re)=0.5 v(we)=1.0 v(ce)=0.5 v(xcell.interface)=0.5
 .nodeset v(xctrl.x)=0.9 v(xctrl.vc)=0.9 v(xctrl.xl)=0.7 v(xctrl.tl)=1.45 v(xctrl.tr)=1.45
-.nodeset v(xctrl.bl)=0.2 v(xctrl.br)=0.2 v(xctrl.tailp)=1.4 v(xctrl.tailn)=0.4
+.nodeset v(xctrl.bl)=0.2 v(xctrl.br)=0.2 v(xctrl.tailp)=1.4 v(xctrl.tailw)=1.1
 .nodeset v(xctrl.d)=0.5 v(xctrl.pd)=0.9 v(xctrl.tailt)=0.45 v(xctrl.vr)=1.0
 
 .control

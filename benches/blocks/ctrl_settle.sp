@@ -23,8 +23,9 @@ vifar ifar 0 pwl(0 0.1 {tstep} 0.1 {tstep+1u} 1 {tstep+hold} 1 {tstep+hold+1u} 0
 + {tstep+2*hold} 0.01 {tstep+2*hold+1u} 0.3)
 
 * Core stand-in for large signals. The sense current grows 19.6 mV per e-fold as WE falls, so its
-* slope is Kp gm_sense with Kp from 2.8 at 10 nA to 3.9 at 1 uA, and like the core it only sources.
-bcore wref we i = {100n * exp(min((1.0 - v(we)) / 19.6m, 6))}
+* slope is Kp gm_sense with Kp from 2.8 at 10 nA to 3.9 at 1 uA. Like the core it only sources, and
+* it stops near the 2.7 uA that the sense array gives at most.
+bcore wref we i = {100n * exp(min((1.0 - v(we)) / 19.6m, 3.3))}
 vwref wref 0 {vdd}
 cwe_core we 0 22p
 

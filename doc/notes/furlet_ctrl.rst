@@ -14,13 +14,47 @@ is set by the first stage's own gain.
 How it works
 ------------
 
-First stage. The differential-difference stage of the previous cut stays: a
-PMOS pair (MPRE, MPSET) on RE and VSET and an NMOS pair (MNREF, MNWE) on VREF
-and WE, summed in one folded cascode whose bottom mirror (MNBL, MNBR) gives a
-single-ended output at x. Its output current is gm1 times
-(V(RE) - VSET) - (V(WE) - VREF). The PMOS tail is five 50 nA units from the
-IB diode and the NMOS tail four units from vbn, which itself comes from one
-PMOS unit on IB, so both tails follow IB with a ratio fixed by unit counts.
+First stage. Two PMOS pairs of the same size share one folded cascode whose
+bottom mirror (MNBL, MNBR) gives a single-ended output at x. One pair (MPRE,
+MPSET) sits on RE and VSET. The other (MPREF, MPWE) sits on VREF and WE after
+both are shifted down by about 0.5 V through two matched NMOS followers
+(MNFREF, MNFWE), so that both pairs work at the same common mode near 0.5 V.
+The RE and VREF drains go to the left of the fold and the VSET and WE drains to
+the right, so the output current is gm1 times
+(V(RE) - VSET) - (V(WE) - VREF). Each pair's tail is nine W 2 L 16 units on
+the IB diode (about 28 nA each, 250 nA a tail).
+
+Common mode. With CE driven as a current and WE sourced by the sense device,
+the cell floats between two current sources, and only the regulation loop
+(Kp times the sense device's gm, 0.8 uS at 10 nA) and the pin capacitance hold
+its common mode. A step of CE current at the loop's crossover moves the cell's
+common mode about a hundred times more than the cell potential. Any
+common-mode gain eps of the first stage, (gmRE - gmWE)/gm, then enters the
+loop. A negative eps is positive feedback through the integrator. It took the
+previous stage, whose pairs were of two device types, to 3 degrees in the
+regulation loop and to a second DC state in 4 of 30 mismatch samples. So the
+RE pair's tail gets a trim of about 8 nA (three W 1 L 16 in series, MPTRIM1
+to MPTRIM3), and eps is positive by design, 3.6 to 3.9% over the three
+corners (fitted from the loop bench's cell error against V(WE) - VREF). The
+loop then also holds the common mode, with eps Gm, about 5 uS. The price is a
+DC cell error of eps (V(WE) - VREF), within -1.2 to +1.8 mV over 10 nA to
+1 uA at every corner. The followers sit in their own deep n-wells with bulk on
+source. With bulk on VSS the body effect cut their gain to about 0.8, which
+made eps near 20% (first try on a copy: -6.5 mV at 1 uA).
+
+Common-mode clamp. If the cell's common mode runs up towards VDD, for example
+at power-up with CE_EN already high or on a wake-up with every pin at VDD,
+both pairs saturate against each other and x is driven only by the trim's
+8 nA. MNCM, a long narrow NMOS with its gate on RE and its source on br (about
+0.2 V), conducts once RE is a threshold above br, about 0.7 to 0.85 V over
+the corners, and feeds br, so the fold lifts x and the sink turns on. Its
+drain is switched by MPCMSW, which conducts only while CE_EN is high. At
+RE = 0.55 V, the highest RE of normal use, it moves the cell potential by
+less than 0.1 mV at ff_hot (loop bench, 10 nA and 100 pF). Two earlier forms
+were too weak. An NMOS follower from RE to x needed RE 0.7 V above x, and a
+detector on vref_s with a PMOS mirror into x needed RE above 1.1 V. With
+either, a wake-up with every pin at VDD stalled with RE near 1.0 V and took
+187 us at ss_cold (wakeup_discharged).
 
 Integrator. R is four 810 um segments of res_high_po_0p35 (3.2 Mohm at tt)
 from x to vc, and C is six nfet W 40 L 20 units from vc to VSS (36 pF). vc
@@ -88,14 +122,22 @@ Devices                Size                 Reason
 =====================  ===================  =====================================
 MPRE, MPSET            W 35 L 2             70 um^2 for offset; gm/ID 18 at
                                             3.6 nA/um (pfet tt), 125 nA a side
-MNREF, MNWE            W 6.4 L 7            45 um^2; gm/ID 22 at 16 nA/um (L 8
-                                            table). W sets the pair's gm to the
-                                            PMOS pair's, see below
-MPT, MNT               5 and 4 units        250 nA and 200 nA tails
-MPTL, MPTR             5 x (4 x W 1 L 8)    250 nA a side at low gm/ID, so the
-                                            top sources add little offset
+MPREF, MPWE            W 35 L 2             twin of the RE pair
+MNFREF, MNFWE          W 10 L 10            followers, 100 um^2, 0.34 mV sigma
+                                            each; bulk on source
+MNSREF, MNSWE          W 5 L 20             follower sinks on vbn, 100 nA,
+                                            100 um^2
+MPT, MPTW              9 x W 2 L 16         250 nA tails, 32 um^2 units, so
+                                            the tail ratio has 1% sigma
+MPTRIM1 to 3           3 x W 1 L 16         about 8 nA on the RE tail, eps
+                                            about 3.5%
+MNCM                   W 0.42 L 8           common-mode clamp, leaks under
+                                            1 nA at RE = 0.55 V
+MPCMSW                 W 1 L 0.5            clamp switch, on with CE_EN
+MPTL, MPTR             2 x (4 x W 1 L 8)    100 nA a side at low gm/ID; they
+                                            carry only the cascode current
 MPCL/R, MNCL/R         W 4 L 1, W 2 L 1     cascodes, gm/ID 17.5 and 23
-MNBL, MNBR             4 x W 4 L 8          bottom mirror, 280 nA a side
+MNBL, MNBR             4 x W 4 L 8          bottom mirror, 360 nA a side
 MPCP, MNCN             4 x W 0.5 L 20       cascode bias diodes at 25 nA; they
                                             leave 0.15 V on the bottom mirror
                                             and 0.23 V on the top sources at
@@ -113,14 +155,6 @@ MNFR, MNF              W 1 L 1, 1:10        precharge follower
 MNPD                   20 units             1 uA pull-down while CE_EN is low
 =====================  ===================  =====================================
 
-The NMOS pair was first left at W 3.125 L 8 (25 um^2). Its gm was 5% short of
-the PMOS pair's, which costs 5% of every WE offset in cell potential. The
-ratio also drifts with temperature, because the nfet gm/ID falls by about 11%
-from 27 C to 70 C in weak inversion, while the pfet pair, which runs in the
-flat part of the pfet gm/ID curve, loses only 3%. W 6.4 centres the ratio
-between ss_cold and ff_hot, and the remaining drift is the largest systematic
-error of the block (see the offset rows below).
-
 Results
 -------
 
@@ -136,53 +170,53 @@ and drains on x.
 =====================================  ========  ========  ========  ===============
 Figure                                 tt        ss_cold   ff_hot    Deck
 =====================================  ========  ========  ========  ===============
-worst phase margin, 21 points (deg)    61.1      56.8      63.1      ctrl_loop
+worst phase margin, 21 points (deg)    60.1      54.6      62.8      ctrl_loop
 where it falls (Cdl, IWE)              100p, 1u  100p, 1u  10n, 10n  ctrl_loop
-crossover at 100 pF (kHz)              193-198   213-217   160-169   ctrl_loop
-crossover at 10 nF (kHz)               2.4-2.8   2.6-3.1   2.1-2.5   ctrl_loop
+crossover at 100 pF (kHz)              199-205   230-234   160-169   ctrl_loop
+crossover at 10 nF (kHz)               2.5-2.9   2.8-3.4   2.1-2.4   ctrl_loop
 R (Mohm)                               3.23      3.51      2.92      ctrl_integrator
 x pole (Mrad/s)                        5.3       4.3       6.6       ctrl_integrator
 C (pF)                                 36.1      36.1      35.0      ctrl_integrator
 R C (us)                               116       127       102       ctrl_integrator
-cell error at 100 nA, stand-in (mV)    0.71      1.05      -0.39     ctrl_offset
-cell error, WE at VREF (mV)            -0.11     -0.08     -0.10     ctrl_offset
-cell error, WE 50 mV above (mV)        -0.84     -1.93     1.69      ctrl_offset
-cell error, WE 50 mV below (mV)        0.11      0.54      -2.31     ctrl_offset
-wake-up, CE_EN to IOUT in 2% (us)      30.3      31.0      32.3      ctrl_settle
-cell potential peak on wake-up (V)     0.512     0.502     0.513     ctrl_settle
-end of 100 nA, 250 us on (mV)          0.81      -0.08     0.87      ctrl_settle
-end of 1 uA step, 250 us (mV)          -0.17     0.11      -2.40     ctrl_settle
-end of 10 nA step, 250 us (mV)         -0.29     -1.20     1.75      ctrl_settle
-end of 300 nA step, 250 us (mV)        0.64      1.00      -0.57     ctrl_settle
-supply current at 100 nA (uA)          1.92      1.85      1.95      ctrl_settle
-power-down current (nA)                0.063     0.053     0.107     ctrl_sleep
+cell error at 100 nA, stand-in (mV)    -0.84     -0.71     -0.80     ctrl_offset
+cell error, WE at VREF (mV)            -0.10     -0.07     -0.04     ctrl_offset
+cell error, WE 50 mV above (mV)        1.96      1.47      2.13      ctrl_offset
+cell error, WE 50 mV below (mV)        -2.17     -1.95     -2.15     ctrl_offset
+cell potential peak on wake-up (V)     0.874     0.845     0.905     ctrl_settle
+end of 100 nA, 250 us on (mV)          -2.66     -2.94     -1.90     ctrl_settle
+end of 1 uA step, 250 us (mV)          -2.99     -2.92     -2.78     ctrl_settle
+end of 10 nA step, 250 us (mV)         2.23      1.86      2.37      ctrl_settle
+end of 300 nA step, 250 us (mV)        -1.06     -0.91     -1.03     ctrl_settle
+supply current at 100 nA (uA)          2.18      2.21      2.13      ctrl_settle
+power-down current (nA)                0.069     0.057     0.116     ctrl_sleep
 CE leakage, CE_EN low, 0.5 V (pA)      11.5      10.0      50.3      ctrl_sleep
 =====================================  ========  ========  ========  ===============
 
-On the stand-in at 100 nA, WE sits 19.7 mV below VREF (ctrl_offset, all
-three corners). The step rows are cell-potential errors at the end of each 250 us step
-(100 nA, then 1 uA, 10 nA and 300 nA) and include the systematic error from
-WE, which the stand-in puts 45 mV above VREF at 10 nA and 45 mV below at
-1 uA. The
-wake-up starts from a relaxed 100 pF cell at 100 nA, with EN at 1 us and
-CE_EN at 25 us.
+On the stand-in at 100 nA, WE sits 19.4 mV below VREF (ctrl_offset, all
+three corners). The offset rows with WE 50 mV off VREF show the designed
+common-mode gain, about 4% of the WE offset. The step rows are cell-potential
+errors at the end of each 250 us step (100 nA, then 1 uA, 10 nA and 300 nA)
+and include that systematic error, with WE 45 mV above VREF at 10 nA and
+45 mV below at 1 uA on the stand-in.
 
+The wake-up of ctrl_settle is no longer a fair test. The stand-in sources up
+to 2.7 uA as soon as WE dips, with no delay, so the recharge of the relaxed
+cell overshoots to 0.84 to 0.91 V, and the common mode then runs up until the
+clamp brings it back. The 100 nA level therefore ends 1.9 to 2.9 mV off. The
+whole macro, whose sense current follows the regulation loop, peaks 0.8 to
+8.4 mV above the set point in the wakeup bench and settles in 66 to 76 us.
 The supply current at tt splits into 1.0 uA for the first stage with its bias
-(IB diode 100 nA, vbn 50 nA, vcn and vcp 25 nA each, vbt 50 nA, tails and top
-sources 750 nA), 600 nA for the class-A load, 200 nA for the transconductor
+(IB diode 100 nA, vbn 50 nA, vcn and vcp 25 nA each, vbt 50 nA, two tails
+and the trim 510 nA, top sources 200 nA, followers 200 nA), 600 nA for the class-A load, 200 nA for the transconductor
 tail, about 80 nA in MPM and 50 nA for vr. The precharge pull-down adds 1 uA
 only while CE_EN is low.
 
-The same decks were also run at ss with 70 C and 1.62 V, at ff with 70 C and
-1.62 V, and with the passives swapped (``--passives low`` at ss_cold and
-``--passives high`` at ff_hot). The worst margins were 57.5, 62.8, 63.8 and
-54.4 degrees. The worst step errors were 3.58 mV (ss, 70 C, 1.62 V, at the end
-of the 1 uA step), 2.42, 1.38 and 2.51 mV, and the wake-up took 29 to 41 us.
-The offset deck at ss, 70 C, 1.62 V gave 2.84 mV and -3.44 mV with WE 50 mV
-above and below VREF.
+The previous first stage (a PMOS pair on RE and an NMOS pair on WE) was also
+run at the crossings of the ranges; the present one is in the crossings table
+(doc/notes/crossings.rst).
 
-Not run: mismatch (no tt_mm deck for this block yet), noise, supply steps and
-dips, a wake-up into a relaxed 10 nF cell, and any bench of the whole macro.
+Not run on this block alone: mismatch, noise, supply steps and dips, and a
+wake-up into a relaxed 10 nF cell.
 
 Limits
 ------
@@ -194,16 +228,18 @@ though. With nine MC units the corner would sit 1.6 to 2.5 times below, and
 the 1 uA step at ff_hot then ends at -2.99 mV (ctrl_settle, on the netlist
 used while sizing), so six units were kept.
 
-The systematic error with WE away from VREF is the largest error left. At
-70 C the gm ratio of the pairs has drifted by 4 to 6%, and a WE 40 to 60 mV
-below VREF, which the core gives at 1 uA, costs 2 to 3 mV of cell potential.
-That is what takes the 1 uA step to 3.58 mV at ss with 70 C and 1.62 V. Two
-ways out are to bias the NMOS tail from a current with a designed temperature
-tilt, or to level-shift WE and VREF onto a second PMOS pair so that both pairs
-are alike.
+The systematic error with WE away from VREF is the largest error left. It is
+now set by design, eps times the WE offset, about 4%, where before it was the
+drift of the gm ratio of two device types. Over 10 nA to 1 uA it is within
+-1.2 to +1.8 mV in the whole macro (loop bench), and with the integrator's
+tail 200 us after a step it reaches 2.81 mV at ss_cold (reading bench). A
+smaller eps would shrink it, but sigma(eps) is about 1% from the tail units,
+and eps below zero brings back the latch, so about 3.5% was kept.
 
-The block draws 1.92 uA at tt, 0.3 uA over its 1.6 uA budget, because
-the fixed-tail transconductor costs its tail and its PMOS mirror.
+The block draws 2.18 uA at tt, 0.6 uA over its 1.6 uA budget, because the
+fixed-tail transconductor costs its tail and its PMOS mirror and the
+level-shift followers 200 nA. The macro stays at 5.0 uA against 6 uA
+(supply, tt).
 
 Failures met on the way
 -----------------------

@@ -42,13 +42,51 @@ Slow recovery from a supply ramp with CE_EN tied high
    amplifier's first stage is not working until VDD is about 1.4 V, while
    the class-A load already pushes current into CE. The cell's common mode
    runs up to VDD, and the integrator starts from 0 V without its precharge,
-   which only acts while CE_EN is low. The first stage then recovers with
-   the 50 nA by which its PMOS tail exceeds its NMOS tail, so the cell is
-   held again 0.92 ms after the ramp ends at ss_cold (startup,
-   ramp_recovery_us). After a 10 us dip to 0.9 V it takes 35 us. The
-   restart rows read the cell 2 ms after the ramp. A clamp that lifts the
-   integrator node from VSS was tried on a copy and did not help, because
-   the first stage drives x low while VDD is below 1.4 V.
+   which only acts while CE_EN is low. With the previous first stage the cell
+   was held again only 0.92 ms after the ramp ended at ss_cold. The present
+   stage has a common-mode clamp that lifts x once RE is far above its range
+   (furlet_ctrl notes), and the cell is held again 0.13 ms (tt) and 0.23 ms
+   (ss_cold) after the ramp ends, and within the ramp at ff_hot (startup,
+   ramp_recovery_us). After a 10 us dip to 0.9 V it takes 81 to 97 us. The
+   restart rows read the cell 2 ms after the ramp.
+
+Wake-up with every pin at VDD stalled at ss_cold
+   The bench wakeup_discharged starts the cell pins and the double layer at
+   0 V or at VDD. From VDD, the common mode came down only until RE was near
+   1.0 V, where the first form of the common-mode clamp let go. Both input
+   pairs were then saturated against each other, x rose with the trim's 8 nA
+   alone, and IOUT was within 2% only 187 us after EN at ss_cold, 17 times
+   its final value at READY. The clamp now feeds the fold node br instead of
+   x, so it acts down to RE about 0.7 V, and the same case settles in 72 us.
+
+Both loops lost their margin through the first stage's common mode
+   With CE driven as a current and WE sourced by the sense device, the cell
+   floats between two current sources. The regulation loop holds its common
+   mode only through the sense device (0.8 uS at 10 nA), so a step of CE
+   current moves the common mode about a hundred times more than the cell
+   potential. The first stage then had a PMOS pair on RE and an NMOS pair on
+   WE, so its common-mode gain eps had no set sign and drifted with corner.
+   A negative eps is positive feedback through the integrator. At tt the
+   regulation loop read a gain of 155 at 180 degrees at DC and 3.1 degrees
+   at 100 nA and 1 nF, 12 of 63 grid points found no settled operating point,
+   a whole-macro transient at ss_cold and 10 nF oscillated near 3 kHz, and 4
+   of 30 mismatch samples settled with the cell at 0.27 V. An ideal
+   small-signal model of both loops reproduced this with eps of -1% to -5%,
+   and gave 63 to 92 degrees for eps from 0 to +10%. On a copy of the netlist
+   with the NMOS tail cut from four units to three (eps near +25%), the
+   regulation loop at that point went to 98 degrees. The first stage is now
+   two PMOS pairs of one size, with WE and VREF shifted down by followers and
+   a trim that makes eps about +3.5% (furlet_ctrl notes).
+
+Loop bench did not settle at 10 nF and 10 nA
+   The loop bench finds its operating point by a transient with CE_EN high
+   from the start. That power-up overshoots the double layer (531 mV at 3 ms
+   at tt with 10 nF), and the excess only bleeds through Rct, with a time
+   constant of 10 ms. A PWL on CE_EN that would precharge the integrator
+   first does not help, because optran uses the sources' DC values. The
+   bench now retries with a 30 ms transient when the 5 ms one has not
+   reached the working state, and the mismatch and noise benches retry with
+   60 ms after 5 ms.
 
 Transfer sweep lost the cell near 0.6 uA
    A DC sweep of the Faradaic current, continued from the settled point at
@@ -82,55 +120,39 @@ Sequencer as transistors never reached CE_EN
    a rising clock edge, against the pin timing of the port gate (design
    review S4); EN now moves 25 to 30 ns after a rising edge in every bench.
 
-Limits still missed
--------------------
+Limits
+------
 
 The figures are from ``signoff sim signoff/furlet.toml BENCH --corner CORNER`` on the schematics, one bench at
 one corner at a time, with this design.
 
 Phase margins (rows phase_margin_control and phase_margin_regulation, at least 45 degrees)
-   Attempt 1 (this design): CE driven as a current, the integrator at the
-   control amplifier's first stage, a follower on G and 21.8 pF on WE. The
-   control loop holds 56 degrees or more at every point that the loop bench
-   could measure (56.4 at ff_hot, 58.4 at tt and 61.1 at ss_cold, all at
-   100 pF and 1 uA). The regulation loop, measured with the control loop
-   closed, holds 52 to 62 degrees at 100 pF and at 1 uA, but falls at 100 nA
-   as Cdl grows: 43.1 (220 pF), 18.0 (470 pF), 3.1 (1 nF) and 2.4 degrees
-   (10 nF) at tt, and -0.6 degrees at 470 pF at ss_cold. At ss_cold the
-   bench finds no settled operating point at 100 nA from 1 nF and at 10 nA
-   from 2.2 nF, and a transient of the whole macro at 10 nF shows why: a
-   relaxation oscillation near 3 kHz, with IWE swinging from -77 to 422 nA
-   around its 10 nA set point. ff_hot holds 62 degrees or more everywhere
-   but 10 nF and 10 nA.
+   Attempt 1: CE driven as a current, the integrator at the control
+   amplifier's first stage, a follower on G and 21.8 pF on WE, with the
+   first stage's common-mode gain of no set sign. The regulation loop fell
+   to 2.4 degrees at 100 nA and 10 nF (tt), and 12 of 63 points gave no
+   value (see above).
 
-   The cause is that both electrodes are now driven as currents. The double
-   layer only integrates IWE, so the control loop, which drives CE, can move
-   the cell potential only through the common mode, WE and the regulation
-   loop. The control loop therefore runs through the regulation loop, and
-   where the regulation loop is not much faster than the control loop
-   (100 nA, where C_WE puts its crossover near 50 kHz, with Cdl from 220 pF
-   up) the two interact. Trying a larger integrator capacitor (nine units)
-   or a smaller Kp (RL of 700 kohm) on copies of the netlist did not stop the
-   oscillation at ss_cold and 10 nF.
-
-   The next attempt should give each loop the electrode that acts on its own
-   variable: the control amplifier drives the sense device's gate, so that
-   it sets IWE and the double layer directly, and the regulation amplifier
-   drives CE as a current and holds the common mode (WE at VREF). This
-   changes the architecture again and gets its own review first.
+   Attempt 2 (this design): the same loops with a first stage whose
+   common-mode gain is about +3.5%. Worst over the 21 points, control and
+   regulation: 57.2 and 60.5 degrees at tt, 59.9 and 62.4 degrees at
+   ss_cold, 55.2 and 58.3 degrees at ff_hot, every one at 100 pF and 1 uA.
+   The 10 nF and 10 nA point at ss_cold needed the bench's 30 ms retry
+   (67.2 and 92.6 degrees). These runs were made before the common-mode
+   clamp's final form went in; the clamp is off in normal use, and the CI
+   run of the README checks every point again.
 
 Gain and cell-potential error at 3 sigma (rows gain_error and cell_potential_error)
-   Attempt 1: the mirror is eight units of W 4 L 16 a side. Four of the 30
-   seeded samples at tt (10, 17, 18 and 28) end with the cell near 0.27 V and
-   about -125 nA in WE, with a 5 ms, a 20 ms and a 60 ms transient operating
-   point alike, so they have found a second DC state that holds, a latch that
-   the collapse bench does not reach at nominal. The latch appears under the
-   sign-off's HSPICE-compatible mode; the same deck run in ngspice's own mode
-   lands in the working state. The circuit must prevent it, and that is not
-   done yet. The core alone, with a stand-in for the control loop, gives a
-   gain error within -1.97% to 1.51% at 3 sigma (sigma 0.58%).
+   Attempt 1: four of 30 samples settled with the cell near 0.27 V. Attempt 2
+   (this design): every sample settles, and the rows give 6.60 mV (limit
+   10 mV) and 2.16% (limit 4%) at tt, 30 samples.
+
+Cell potential after a step (row cell_potential_step, at most 3 mV)
+   2.12 mV at tt, 2.81 mV at ss_cold and 2.03 mV at ff_hot, each the end of
+   the 1 uA step except at ff_hot (10 nA). About 1.2 mV of it is eps times
+   the WE offset, the rest the integrator's tail 200 us after the step.
 
 Output noise (stretch row output_noise, at most 20 pA)
-   The noise bench gives 27.1 pA at tt, 26.5 pA at ss_cold and 27.6 pA at
-   ff_hot (first cut 37.5 pA at tt). The device breakdown has not been
-   recorded yet, so no attempt has been made on this row.
+   The noise bench gives 25.0 pA at tt, 25.2 pA at ss_cold and 24.7 pA at
+   ff_hot. The device breakdown has not been recorded yet, so no attempt has
+   been made on this row.

@@ -20,41 +20,42 @@ schematic, and nothing is laid out yet.
 ## Results
 
 Every figure is from the schematic (no layout yet), from `signoff sim signoff/furlet.toml BENCH --corner CORNER`
-runs of this design, one bench at one corner, on 2026-12-25, at tt, ss_cold and ff_hot, and the `signoff run` that
-`.ci/run` then made on a fresh clone gave the same worst figures (table.md and values.csv in
-build/signoff/furlet/spec). The mismatch rows use 30 fixed-seed samples at tt. That `.ci/run` took 34 minutes on
-8 cores, over the 30 minutes aimed at; the loop bench (two 5 ms transient operating points at each of 63 points a
-corner) and the 60 ms operating points of the mismatch samples take most of it.
+runs of this design, one bench at one corner, on 2026-12-25, at tt, ss_cold and ff_hot. The mismatch rows use 30
+fixed-seed samples at tt. The loop figures come from full grids run before the common-mode clamp of furlet_ctrl
+took its final form (the clamp is off in normal use); every other figure is from the final design.
 
 | Row | Limit | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
-| reading_tt | at most 3% | 0.20% | tt | reading | met |
-| reading | at most 3% | 0.43% | ss_cold | reading | met |
-| cell_potential_step (own row) | at most 3 mV | 1.58 mV | ff_hot (1.44 at ss_cold) | reading | met |
+| reading_tt | at most 3% | 0.12% | tt | reading | met |
+| reading | at most 3% | 0.22% | ss_cold | reading | met |
+| cell_potential_step (own row) | at most 3 mV | 2.81 mV | ss_cold, end of the 1 uA step (2.12 at tt, 2.03 at ff_hot) | reading | met |
 | transfer_error | at most 3% | 0.034% | ss_cold, IOUT at 0.3 V | transfer | met |
 | transfer_error_30n (stretch) | at most 2% | 0.034% | ss_cold, IOUT at 0.3 V | transfer | met |
-| cell_potential_error | within 10 mV, 3 sigma | no value | tt | mismatch | **open**, 4 of 30 samples latch |
-| gain_error | within 4%, 3 sigma | no value | tt | mismatch | **open**, same samples |
-| wakeup_time | at most 100 us | 73.5 us | ss_cold (70.4 at tt, 63.6 at ff_hot) | wakeup | met |
-| ready_error (own row) | at most 2% | 0.62% | tt | wakeup | met |
-| phase_margin_control | at least 45 deg | 56.4 deg where measured | ff_hot, 100 pF, 1 uA | loop | **open**, no operating point at 12 of 63 points |
-| phase_margin_regulation | at least 45 deg | -0.6 deg | ss_cold, 470 pF, 100 nA | loop | **open** |
-| reference_startup | at most 20 us | 6.76 us | ss_cold | startup | met |
-| restart_cell_potential (own row) | at most 3 mV | 0.64 mV | tt | startup | met |
+| cell_potential_error | within 10 mV, 3 sigma | 6.43 mV | tt | mismatch | met |
+| gain_error | within 4%, 3 sigma | 1.93% | tt | mismatch | met |
+| wakeup_time | at most 100 us | 76.1 us | ss_cold (72.9 at tt, 66.3 at ff_hot) | wakeup | met |
+| ready_error (own row) | at most 2% | 0.41% | ss_cold | wakeup | met |
+| wakeup_discharged_time (own row) | at most 100 us | 74.5 us | ss_cold, pins from 0 V | wakeup_discharged | met |
+| wakeup_discharged_ready (own row) | at most 2% | 0.65% | ss_cold, pins from VDD | wakeup_discharged | met |
+| phase_margin_control | at least 45 deg | 55.2 deg | ff_hot, 100 pF, 1 uA | loop | met |
+| phase_margin_regulation | at least 45 deg | 58.3 deg | ff_hot, 100 pF, 1 uA | loop | met |
+| reference_startup | at most 20 us | 6.79 us | ss_cold | startup | met |
+| restart_cell_potential (own row) | at most 3 mV | 0.50 mV | ff_hot | startup | met |
 | restart_output (own row) | at most 3% | 0.0032% | ss_cold | startup | met |
-| collapse_recovery (own row) | at most 3 mV | 1.16 mV | ss_cold | collapse | met |
-| active_current | at most 6 uA | 4.74 uA | tt | supply | met |
-| powerdown_current | at most 50 nA | 3.55 nA | ff_hot | supply | met |
-| output_noise (stretch) | at most 20 pA | 27.6 pA | ff_hot (27.1 at tt) | noise | **open** |
+| collapse_recovery (own row) | at most 3 mV | 0.79 mV | ss_cold | collapse | met |
+| active_current | at most 6 uA | 5.00 uA | tt | supply | met |
+| powerdown_current | at most 50 nA | 4.04 nA | ff_hot | supply | met |
+| output_noise (stretch) | at most 20 pA | 25.2 pA | ss_cold (25.0 at tt) | noise | **open** |
 | model_agreement | at most 0.5 pp | | | model | not built |
 | sequencer_bench, sequencer_reset | no failure | | | sequencer | not built |
 | flow_routing, flow setup and hold | no violation, slack 0 or more | | | flow | not built |
 
-The control loop now drives CE as a current, and it holds 56 degrees or more wherever the loop bench finds the
-operating point. With both electrodes driven as currents, the control loop acts on the cell through the regulation
-loop, and at 100 nA with Cdl from 220 pF up the regulation loop loses its margin; at ss_cold and 10 nF the macro
-oscillates near 3 kHz. doc/notes/furlet_top.rst records the attempt and the next one, and signoff/pending lists
-this and every other open item, with its reason.
+Both loops hold their margin because the control amplifier's first stage has a common-mode gain of set, positive
+sign (about 4%). With CE driven as a current and WE sourced by the sense device, the cell floats between two current
+sources, and a first stage whose common-mode gain could go negative made both loops fail and let 4 of 30
+mismatch samples latch. doc/notes/furlet_top.rst and doc/notes/furlet_ctrl.rst record both attempts, and
+doc/notes/crossings.rst the block decks at the crossings of the ranges. signoff/pending lists every open item with
+its reason.
 
 ## Commands
 
