@@ -46,9 +46,9 @@ set num_threads=1
 
 * Newton does not find this operating point, so it comes from a transient with both loops closed, in
 * which each double layer starts charged to the set point. The power-up with CE_EN high overshoots a
-* 10 nF cell, which then relaxes through Rct, so a run that is not settled after 5 ms gets 30 ms.
+* 10 nF cell, which then relaxes through Rct (10 ms), so a run that is not settled after 5 ms gets 60 ms.
 set working = 0
-foreach tstop 5m 30m
+foreach tstop 5m 60m
   if $working = 0
     optran 0 0 0 1u $tstop 0
     op
@@ -73,10 +73,21 @@ if $working = 1
   let we_c_op = v(we_c)
   alter ecopy_c gain=0
   alter vfreeze_c dc=$&we_c_op
-  op
-  let frozen_c_mv = 1000 * (v(we_c) - v(re_c))
+  * with WE frozen only the regulation loop holds the common mode, which at 10 nA and 10 nF takes
+  * longer than 5 ms to settle, so an unsettled point gets 60 ms here too
+  set frozen_ok = 0
+  foreach tstop 5m 60m
+    if $frozen_ok = 0
+      optran 0 0 0 1u $tstop 0
+      op
+      let frozen_c_mv = 1000 * (v(we_c) - v(re_c))
+      if abs(frozen_c_mv - $cell_ref) <= 1
+        set frozen_ok = 1
+      end
+    end
+  end
   print frozen_c_mv
-  if abs(frozen_c_mv - $cell_ref) > 1
+  if $frozen_ok = 0
     echo "error: the operating point moved when WE was frozen"
     quit
   end

@@ -38,8 +38,9 @@ to MPTRIM3), and eps is positive by design, 3.6 to 3.9% over the three
 corners (fitted from the loop bench's cell error against V(WE) - VREF). The
 loop then also holds the common mode, with eps Gm, about 5 uS. The price is a
 DC cell error of eps (V(WE) - VREF), within -1.2 to +1.8 mV over 10 nA to
-1 uA at every corner. The followers sit in their own deep n-wells with bulk on
-source. With bulk on VSS the body effect cut their gain to about 0.8, which
+1 uA at every corner. The followers have their bulk on their source, which
+the layout must give each its own deep n-well for (the schematic carries no
+well diode). With bulk on VSS the body effect cut their gain to about 0.8, which
 made eps near 20% (first try on a copy: -6.5 mV at 1 uA).
 
 Common-mode clamp. If the cell's common mode runs up towards VDD, for example
@@ -113,7 +114,8 @@ Sizes
 -----
 
 Every PMOS current source is a unit of pfet W 1 L 8 at 50 nA (gm/ID 13.9 at
-50 nA/um in the pfet tt table) and every NMOS one a unit of nfet W 0.5 L 4 at
+50 nA/um in the pfet tt table), except the two input tails, whose W 2 L 16
+units carry about 28 nA each and every NMOS one a unit of nfet W 0.5 L 4 at
 50 nA (gm/ID 20.8 at 100 nA/um, nfet tt), as separate instances, so that
 ratios hold across the width bins.
 
