@@ -84,9 +84,14 @@ Loop bench did not settle at 10 nF and 10 nA
    at tt with 10 nF), and the excess only bleeds through Rct, with a time
    constant of 10 ms. A PWL on CE_EN that would precharge the integrator
    first does not help, because optran uses the sources' DC values. The
-   bench now retries with a 30 ms transient when the 5 ms one has not
-   reached the working state, and the mismatch and noise benches retry with
-   60 ms after 5 ms.
+   bench now retries with a 60 ms transient when the 5 ms one has not
+   reached the working state, and the mismatch and noise benches do the
+   same. The loop bench's second operating point, with the control
+   amplifier's WE input frozen, leaves the common mode to the regulation
+   loop alone, which at 10 nA and 10 nF settles in about 12 ms; with a
+   single 5 ms transient it landed 1.3 to 1.6 mV away from the first point
+   and failed the bench's own 1 mV check at tt and ss_cold, so it retries
+   with 60 ms as well.
 
 Transfer sweep lost the cell near 0.6 uA
    A DC sweep of the Faradaic current, continued from the settled point at
@@ -134,25 +139,24 @@ Phase margins (rows phase_margin_control and phase_margin_regulation, at least 4
    value (see above).
 
    Attempt 2 (this design): the same loops with a first stage whose
-   common-mode gain is about +3.5%. Worst over the 21 points, control and
-   regulation: 57.2 and 60.5 degrees at tt, 59.9 and 62.4 degrees at
-   ss_cold, 55.2 and 58.3 degrees at ff_hot, every one at 100 pF and 1 uA.
-   The 10 nF and 10 nA point at ss_cold needed the bench's 30 ms retry
-   (67.2 and 92.6 degrees). These runs were made before the common-mode
-   clamp's final form went in; the clamp is off in normal use, and the CI
-   run of the README checks every point again.
+   common-mode gain is about +3.5 to 3.9%, and a common-mode clamp. The
+   .ci/run of commit 6c0af1e gives, worst over the 63 points, 55.4 degrees
+   in the control loop and 58.2 in the regulation loop, both at ff_hot,
+   100 pF and 1 uA. At 10 nA and 10 nF the bench needs its 60 ms retries
+   to settle (above).
 
 Gain and cell-potential error at 3 sigma (rows gain_error and cell_potential_error)
    Attempt 1: four of 30 samples settled with the cell near 0.27 V. Attempt 2
-   (this design): every sample settles, and the rows give 6.60 mV (limit
-   10 mV) and 2.16% (limit 4%) at tt, 30 samples.
+   (this design): every sample settles, and the rows give 6.43 mV (limit
+   10 mV) and 1.93% (limit 4%) at tt, 30 samples (.ci/run of 6c0af1e).
 
 Cell potential after a step (row cell_potential_step, at most 3 mV)
-   2.12 mV at tt, 2.81 mV at ss_cold and 2.03 mV at ff_hot, each the end of
-   the 1 uA step except at ff_hot (10 nA). About 1.2 mV of it is eps times
+   2.12 mV at tt, 2.81 mV at ss_cold and 2.11 mV at ff_hot (.ci/run of
+   6c0af1e), at the end of the 1 uA step at tt and ss_cold and of the 10 nA
+   step at ff_hot. About 1.2 mV of it is eps times
    the WE offset, the rest the integrator's tail 200 us after the step.
 
 Output noise (stretch row output_noise, at most 20 pA)
    The noise bench gives 25.0 pA at tt, 25.2 pA at ss_cold and 24.7 pA at
-   ff_hot. The device breakdown has not been recorded yet, so no attempt has
+   ff_hot (.ci/run of 6c0af1e). The device breakdown has not been recorded yet, so no attempt has
    been made on this row.

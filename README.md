@@ -19,16 +19,18 @@ schematic, and nothing is laid out yet.
 
 ## Results
 
-Every figure is from the schematic (no layout yet), from `signoff sim signoff/furlet.toml BENCH --corner CORNER`
-runs of this design, one bench at one corner, on 2026-12-25, at tt, ss_cold and ff_hot. The mismatch rows use 30
-fixed-seed samples at tt. The loop figures come from full grids run before the common-mode clamp of furlet_ctrl
-took its final form (the clamp is off in normal use); every other figure is from the final design.
+Every figure is from the schematic (no layout yet), from the `signoff run` that `.ci/run` made on a fresh clone of
+commit 6c0af1e, with an empty HOME, on 2026-12-25 (table.md and values.csv in build/signoff/furlet/spec), at tt,
+ss_cold and ff_hot. The mismatch rows use 30 fixed-seed samples at tt. That run ended in `SIGNOFF OPEN`, with every
+open row on signoff/pending, passed its planted fault and the 28 pytest tests, and took 32.7 minutes on 8 cores,
+over the 30 minutes aimed at. The supply bench, whose sequencer runs as transistors at reltol 1e-5, takes about
+18 minutes of it in one run.
 
 | Row | Limit | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
 | reading_tt | at most 3% | 0.12% | tt | reading | met |
 | reading | at most 3% | 0.22% | ss_cold | reading | met |
-| cell_potential_step (own row) | at most 3 mV | 2.81 mV | ss_cold, end of the 1 uA step (2.12 at tt, 2.03 at ff_hot) | reading | met |
+| cell_potential_step (own row) | at most 3 mV | 2.81 mV | ss_cold, end of the 1 uA step (least 2.11, at ff_hot) | reading | met |
 | transfer_error | at most 3% | 0.034% | ss_cold, IOUT at 0.3 V | transfer | met |
 | transfer_error_30n (stretch) | at most 2% | 0.034% | ss_cold, IOUT at 0.3 V | transfer | met |
 | cell_potential_error | within 10 mV, 3 sigma | 6.43 mV | tt | mismatch | met |
@@ -37,15 +39,15 @@ took its final form (the clamp is off in normal use); every other figure is from
 | ready_error (own row) | at most 2% | 0.41% | ss_cold | wakeup | met |
 | wakeup_discharged_time (own row) | at most 100 us | 74.5 us | ss_cold, pins from 0 V | wakeup_discharged | met |
 | wakeup_discharged_ready (own row) | at most 2% | 0.65% | ss_cold, pins from VDD | wakeup_discharged | met |
-| phase_margin_control | at least 45 deg | 55.2 deg | ff_hot, 100 pF, 1 uA | loop | met |
-| phase_margin_regulation | at least 45 deg | 58.3 deg | ff_hot, 100 pF, 1 uA | loop | met |
+| phase_margin_control | at least 45 deg | 55.4 deg | ff_hot, 100 pF, 1 uA (63 points) | loop | met |
+| phase_margin_regulation | at least 45 deg | 58.2 deg | ff_hot, 100 pF, 1 uA (63 points) | loop | met |
 | reference_startup | at most 20 us | 6.79 us | ss_cold | startup | met |
-| restart_cell_potential (own row) | at most 3 mV | 0.50 mV | ff_hot | startup | met |
+| restart_cell_potential (own row) | at most 3 mV | 0.54 mV | ff_hot | startup | met |
 | restart_output (own row) | at most 3% | 0.0032% | ss_cold | startup | met |
 | collapse_recovery (own row) | at most 3 mV | 0.79 mV | ss_cold | collapse | met |
 | active_current | at most 6 uA | 5.00 uA | tt | supply | met |
 | powerdown_current | at most 50 nA | 4.04 nA | ff_hot | supply | met |
-| output_noise (stretch) | at most 20 pA | 25.2 pA | ss_cold (25.0 at tt) | noise | **open** |
+| output_noise (stretch) | at most 20 pA | 25.2 pA | ss_cold (least 24.7, at ff_hot) | noise | **open** |
 | model_agreement | at most 0.5 pp | | | model | not built |
 | sequencer_bench, sequencer_reset | no failure | | | sequencer | not built |
 | flow_routing, flow setup and hold | no violation, slack 0 or more | | | flow | not built |
