@@ -12,9 +12,9 @@ XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xsche
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 SEQ_PORTS := CLK RST_N EN DELAY2 DELAY1 DELAY0 BIAS_EN CE_EN READY
 
-.PHONY: all deps gmid netlists seq sim signoff crossings test clean
+.PHONY: all deps gmid netlists core layout layout-plot seq sim signoff crossings test clean
 
-all: deps gmid netlists seq
+all: deps gmid netlists core layout seq
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -31,6 +31,25 @@ build/xschem/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem -N $*.spice $<
 	@grep -qi '^\.subckt $*\b' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+# the core's schematic for LVS and block decks: its two blocks under the SPICE level
+core: build/core/furlet_core.spice
+
+build/core/furlet_core.spice: spice/furlet_core.spice build/xschem/furlet_reg.spice build/xschem/furlet_mirror.spice
+	@mkdir -p build/core
+	cat build/xschem/furlet_reg.spice build/xschem/furlet_mirror.spice spice/furlet_core.spice > $@
+
+# Magic writes the GDS where it runs, so the script names no path of its own
+layout: build/layout/furlet_core.gds
+
+build/layout/furlet_core.gds: layout/furlet_core.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/furlet_core.tcl < /dev/null
+	@test -s $@ || { echo "$@: Magic wrote no GDS"; exit 1; }
+
+# the picture in doc/, committed with its script; PYTHON_EXE is the Python that has the klayout module
+layout-plot: build/layout/furlet_core.gds
+	$(PYTHON_EXE) layout/plot.py
 
 seq: build/seq/furlet_seq.spice build/seq/furlet_seq.vvp
 

@@ -1,7 +1,6 @@
 * collapse: the macro released from a collapsed cell (0.17 V across it at 0.6 uA) with a small kick
 
 .include $ROOT/spice/furlet.spice
-.include $ROOT/spice/furlet_core.spice
 .include $ROOT/benches/cell.spice
 .param vdd=1.8
 

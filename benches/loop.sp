@@ -1,6 +1,5 @@
 * loop: control and regulation loop gains, each broken at its amplifier's sensing inputs with the other closed
 
-.include $ROOT/spice/furlet_core.spice
 .include $ROOT/benches/cell.spice
 .param vdd=1.8 cdl=100p iwe=100n
 
@@ -19,18 +18,17 @@ vout out 0 0.6
 * and its WE input from a copy of WE that is frozen at the operating point before the AC run
 xbias_c vdd 0 en ibc_c ibr_c ibm_c furlet_bias
 xctrl_c vdd 0 en en re_in_c vset we_in_c vref ce_c ibc_c furlet_ctrl
-xcore_c vdd 0 en vref we_c out ibr_c ibm_c furlet_core
+xcore_c vdd 0 en vref we_c we_c out ibr_c ibm_c furlet_core
 vwe_c we_c we_cell_c 0
 xcell_c ce_c re_c we_cell_c on ifar furlet_cell cdl={cdl} vdl=0.5
 vinject_c re_in_c re_c dc 0 ac 1
 ecopy_c we_copy_c 0 we_c 0 1
 vfreeze_c we_in_c we_copy_c 0
 
-* regulation loop: a series injection at the amplifier's WE input, also a MOS gate
+* regulation loop: a series injection at the core's WE_SENSE pin, the amplifier's gate
 xbias_r vdd 0 en ibc_r ibr_r ibm_r furlet_bias
 xctrl_r vdd 0 en en re_r vset we_r vref ce_r ibc_r furlet_ctrl
-xreg_r vdd 0 en vref we_in_r g_r ibr_r furlet_reg
-xmirror_r vdd 0 en g_r we_r out ibm_r furlet_mirror
+xcore_r vdd 0 en vref we_r we_in_r out ibr_r ibm_r furlet_core
 vwe_r we_r we_cell_r 0
 xcell_r ce_r re_r we_cell_r on ifar furlet_cell cdl={cdl} vdl=0.5
 vinject_r we_in_r we_r dc 0 ac 1

@@ -1,7 +1,6 @@
 * mismatch: operating point of the whole macro at 100 nA, one sample a run
 
 .include $ROOT/spice/furlet.spice
-.include $ROOT/spice/furlet_core.spice
 .include $ROOT/benches/cell.spice
 .param vdd=1.8
 

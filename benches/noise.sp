@@ -1,7 +1,6 @@
 * noise: output current noise at 100 nA with a 100 pF cell, from .noise
 
 .include $ROOT/spice/furlet.spice
-.include $ROOT/spice/furlet_core.spice
 .include $ROOT/benches/cell.spice
 .param vdd=1.8
 

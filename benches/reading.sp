@@ -1,7 +1,6 @@
 * reading: whole macro with its sequencer, stepped Faradaic current at a 0.5 V cell potential
 
 .include $ROOT/spice/furlet.spice
-.include $ROOT/spice/furlet_core.spice
 .include $ROOT/benches/cell.spice
 .include $ROOT/benches/sequencer_cosim.spice
 .param vdd=1.8 vccd=1.8

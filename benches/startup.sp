@@ -2,7 +2,6 @@
 * supply ramp with its enables tied to the supply and a supply dip in mid-reading
 
 .include $ROOT/spice/furlet.spice
-.include $ROOT/spice/furlet_core.spice
 .include $ROOT/benches/cell.spice
 .param vdd=1.8
 
@@ -20,7 +19,7 @@ vib_ctrl ib_ctrl ib_ctrl_pin 0
 vib_reg ib_reg ib_reg_pin 0
 vib_mir ib_mir ib_mir_pin 0
 xctrl vdd 0 en en re vset we vref ce ib_ctrl furlet_ctrl
-xcore vdd 0 en vref we iout ib_reg ib_mir furlet_core
+xcore vdd 0 en vref we we iout ib_reg ib_mir furlet_core
 xcell ce re we en_cell ifar furlet_cell cdl=100p
 von en_cell 0 pwl(0 0 10u 0 10.005u 1)
 vifar ifar 0 0.1

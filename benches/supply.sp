@@ -1,7 +1,6 @@
 * supply: VDD and VCCD current while reading at 100 nA and in power-down, sequencer as transistors
 
 .include $ROOT/spice/furlet.spice
-.include $ROOT/spice/furlet_core.spice
 .include $ROOT/benches/cell.spice
 .include $ROOT/build/seq/furlet_seq.spice
 .param vdd=1.8 vccd=1.8

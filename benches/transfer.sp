@@ -1,7 +1,6 @@
 * transfer: IOUT/IWE over the Faradaic current range, output pin held at vout
 
 .include $ROOT/spice/furlet.spice
-.include $ROOT/spice/furlet_core.spice
 .include $ROOT/benches/cell.spice
 .param vdd=1.8 vout=0.6
 

@@ -1,7 +1,6 @@
 * wakeup: a 1 uA reading, a sleep that relaxes the 100 pF cell, then the timed wake-up at 100 nA
 
 .include $ROOT/spice/furlet.spice
-.include $ROOT/spice/furlet_core.spice
 .include $ROOT/benches/cell.spice
 .include $ROOT/benches/sequencer_cosim.spice
 .param vdd=1.8 vccd=1.8

@@ -1,7 +1,6 @@
 * wakeup_discharged: the timed wake-up at 100 nA with every cell pin starting at 0 V or at VDD
 
 .include $ROOT/spice/furlet.spice
-.include $ROOT/spice/furlet_core.spice
 .include $ROOT/benches/cell.spice
 .include $ROOT/benches/sequencer_cosim.spice
 .param vdd=1.8 vccd=1.8 start=0

@@ -144,31 +144,6 @@ N 1270 330 1270 400 {lab=VSS}
 C {lab_pin.sym} 1270 270 0 0 {name=l28 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1230 300 0 1 {name=l29 sig_type=std_logic lab=ENB}
 T {NB pull-down} 1290 320 0 0 0.2 0.2 {}
-T {wire load estimates} -200 480 0 0 0.3 0.3 {}
-C {capa.sym} -100 560 0 0 {name=CW1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -100 530 0 0 {name=l30 sig_type=std_logic lab=G}
-C {lab_pin.sym} -100 590 0 0 {name=l31 sig_type=std_logic lab=VSS}
-C {capa.sym} 0 560 0 0 {name=CW2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 530 0 0 {name=l32 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 0 590 0 0 {name=l33 sig_type=std_logic lab=VSS}
-C {capa.sym} 100 560 0 0 {name=CW3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 100 530 0 0 {name=l34 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 100 590 0 0 {name=l35 sig_type=std_logic lab=VSS}
-C {capa.sym} 200 560 0 0 {name=CW4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 530 0 0 {name=l36 sig_type=std_logic lab=VCASP}
-C {lab_pin.sym} 200 590 0 0 {name=l37 sig_type=std_logic lab=VSS}
-C {capa.sym} 300 560 0 0 {name=CW5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 300 530 0 0 {name=l38 sig_type=std_logic lab=X}
-C {lab_pin.sym} 300 590 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {capa.sym} 400 560 0 0 {name=CW6 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 530 0 0 {name=l40 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 400 590 0 0 {name=l41 sig_type=std_logic lab=VSS}
-C {capa.sym} 500 560 0 0 {name=CW7 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 500 530 0 0 {name=l42 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 500 590 0 0 {name=l43 sig_type=std_logic lab=VSS}
-C {capa.sym} 600 560 0 0 {name=CW8 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 530 0 0 {name=l44 sig_type=std_logic lab=WE}
-C {lab_pin.sym} 600 590 0 0 {name=l45 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 220 150 0 0 {name=l46 sig_type=std_logic lab=NB}
 C {lab_wire.sym} 380 -40 0 0 {name=l47 sig_type=std_logic lab=VCASP}
 C {lab_wire.sym} 320 -200 0 0 {name=l48 sig_type=std_logic lab=X}

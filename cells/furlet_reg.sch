@@ -229,34 +229,3 @@ C {lab_pin.sym} 1820 130 0 0 {name=l52 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 70 0 0 {name=l53 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1780 100 0 1 {name=l54 sig_type=std_logic lab=ENB}
 T {pull-ups and pull-down, minimum size} 1840 -420 0 0 0.2 0.2 {}
-T {wire load estimates} -400 580 0 0 0.3 0.3 {}
-C {capa.sym} -300 660 0 0 {name=CW1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -300 630 0 0 {name=l55 sig_type=std_logic lab=FA}
-C {lab_pin.sym} -300 690 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {capa.sym} -200 660 0 0 {name=CW2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -200 630 0 0 {name=l57 sig_type=std_logic lab=FB}
-C {lab_pin.sym} -200 690 0 0 {name=l58 sig_type=std_logic lab=VSS}
-C {capa.sym} -100 660 0 0 {name=CW3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -100 630 0 0 {name=l59 sig_type=std_logic lab=NA}
-C {lab_pin.sym} -100 690 0 0 {name=l60 sig_type=std_logic lab=VSS}
-C {capa.sym} 0 660 0 0 {name=CW4 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 630 0 0 {name=l61 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 0 690 0 0 {name=l62 sig_type=std_logic lab=VSS}
-C {capa.sym} 100 660 0 0 {name=CW5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 100 630 0 0 {name=l63 sig_type=std_logic lab=VR}
-C {lab_pin.sym} 100 690 0 0 {name=l64 sig_type=std_logic lab=VSS}
-C {capa.sym} 200 660 0 0 {name=CW6 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 630 0 0 {name=l65 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 200 690 0 0 {name=l66 sig_type=std_logic lab=VSS}
-C {capa.sym} 300 660 0 0 {name=CW7 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 300 630 0 0 {name=l67 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 300 690 0 0 {name=l68 sig_type=std_logic lab=VSS}
-C {capa.sym} 400 660 0 0 {name=CW8 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 630 0 0 {name=l69 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 400 690 0 0 {name=l70 sig_type=std_logic lab=VSS}
-C {capa.sym} 500 660 0 0 {name=CW9 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 500 630 0 0 {name=l71 sig_type=std_logic lab=A}
-C {lab_pin.sym} 500 690 0 0 {name=l72 sig_type=std_logic lab=VSS}
-C {capa.sym} 600 660 0 0 {name=CW10 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 630 0 0 {name=l73 sig_type=std_logic lab=VRA}
-C {lab_pin.sym} 600 690 0 0 {name=l74 sig_type=std_logic lab=VSS}

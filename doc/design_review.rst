@@ -10,7 +10,9 @@ first cut, with its netlists, waveforms and a few cases that no bench ran, found
 that drives CE as a current was reviewed by hand and on ideal small-signal models before it was built (RV1
 to RV10), and so was the core that changed with it (RC rows). The control amplifier's first stage, changed
 to two PMOS pairs with a common-mode gain of set sign after the loop bench failed, was reviewed again with
-device runs and a small-signal model before it was built in full (RW rows). Each row gives the failing case, its severity,
+device runs and a small-signal model before it was built in full (RW rows). The core's separate sense pin
+WE_SENSE, which lets the loop bench break the regulation loop on the extracted core, was reviewed the same
+way, by hand calculation, while the change was made (RS rows). Each row gives the failing case, its severity,
 the fix or the reason for none, and the run that covers it. A run named here is a bench of signoff/furlet.toml
 unless it says otherwise, and its result is in the README's table of results.
 
@@ -381,3 +383,24 @@ unless it says otherwise, and its result is in the README's table of results.
        4.4 mV at 3 sigma.
      - None needed. The mismatch bench gives 6.4 mV at 3 sigma for the whole macro (30 samples, tt).
      - mismatch (cell_potential_error)
+   * - RS1
+     - minor
+     - WE_SENSE is a core pin that the macro's pin table does not show, so an integration can leave it open
+       or join it through a resistance. Open, the amplifier's gate floats and G goes to a rail at the first
+       wake-up (IOUT at least 2.7 uA in a 10 nA reading, or near zero). Joined through R, R sits in the
+       regulation loop with about 4.7 pF: 7 degrees lost in a recharge at 10 kohm, 22 degrees at 1 uA and
+       100 kohm, where the 0.33 V drop also takes the cascode's 0.15 V allowance.
+     - The join is in the analog top's netlist (spice/furlet.spice), so any level above sees one WE, and
+       doc/notes/furlet_core.rst gives the rule: the join sits between the core and the WE pin, well under
+       1 kohm from the MIM, never through a pad, switch or resistor. The datasheet repeats it once it is
+       written.
+     - lvs of signoff/furlet_core.toml (WE and WE_SENSE apart); every bench of signoff/furlet.toml runs
+       through the join. The loop run with 1 kohm and 10 kohm in the join was not made.
+   * - RS2
+     - minor
+     - Breaking the regulation loop at WE_SENSE with a DC source there, or with an inductor, leaves WE
+       without DC feedback or reads the margin wrong (65 degrees for 60 at 10 nA with 1 kH).
+     - None needed. The loop bench breaks it with a 0 V source carrying AC 1 in series between WE and
+       WE_SENSE, exact at DC because the load is a gate, and fails when the operating point is not the
+       working state.
+     - loop (pm_regulation_deg), tests/test_loop_post.py

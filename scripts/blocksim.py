@@ -50,6 +50,8 @@ def main(argv=None):
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--passives", choices=("nom", "low", "high"), help="resistors and capacitors, in place of the corner's")
+    parser.add_argument("--include", action="append", default=[],
+                        help="netlist the deck leaves to sign-off, such as build/core/furlet_core.spice")
     parser.add_argument("--quiet", action="store_true", help="keep the log in the run folder only")
     args = parser.parse_args(argv)
     deck = Path(args.deck).resolve()
@@ -57,7 +59,8 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     lines = deck.read_text().replace("$ROOT", str(ROOT)).split("\n")
     body = "\n".join(lines[1:])
-    (folder / "run.sp").write_text(f"{lines[0]}\n{header(args.corner, args.temp, args.vdd, args.passives)}{body}\n")
+    includes = "".join(f".include {(ROOT / name).resolve()}\n" for name in args.include)
+    (folder / "run.sp").write_text(f"{lines[0]}\n{header(args.corner, args.temp, args.vdd, args.passives)}{includes}{body}\n")
     # same simulator mode as the sign-off runs, which read the kit in HSPICE-compatible mode
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)

@@ -21,9 +21,11 @@ CROSSINGS = {
 DECKS = {
     "furlet_bias": "benches/blocks/bias_startup.sp",
     "furlet_ctrl": "benches/blocks/ctrl_offset.sp",
-    "furlet_core": "benches/blocks/core_transfer.sp",
+    "furlet_core": "benches/core_transfer.sp",
     "furlet_seq": "benches/blocks/seq_wake_fast.sp",
 }
+# the sign-off deck of the core leaves its netlist to sign-off
+INCLUDES = {"furlet_core": ["build/core/furlet_core.spice"]}
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 ERROR = re.compile(r"^error\b", re.I)
 
@@ -38,6 +40,7 @@ def run(block, crossing):
     deck = ROOT / DECKS[block]
     extra = [*(["--temp", str(temp)] if temp is not None else []), *(["--vdd", str(vdd)] if vdd is not None else []),
              *(["--passives", passives] if passives else [])]
+    extra += [argument for name in INCLUDES.get(block, []) for argument in ("--include", name)]
     status = blocksim.main([str(deck), "--corner", corner, "--quiet", *extra])
     log = blocksim.run_folder(deck, corner, temp, vdd, passives) / "run.log"
     text = log.read_text() if log.exists() else ""

@@ -1,6 +1,6 @@
 * furlet_core: regulation amplifier and output mirror, sharing G and WE
 
-.subckt furlet_core VDD VSS EN VREF WE IOUT IB_REG IB_MIR
-xreg VDD VSS EN VREF WE G IB_REG furlet_reg
+.subckt furlet_core VDD VSS EN VREF WE WE_SENSE IOUT IB_REG IB_MIR
+xreg VDD VSS EN VREF WE_SENSE G IB_REG furlet_reg
 xmirror VDD VSS EN G WE IOUT IB_MIR furlet_mirror
 .ends furlet_core

@@ -1,7 +1,6 @@
 * furlet_core regulation loop gain, broken at the amplifier WE input, with a current-driven CE stand-in
 
-.include $ROOT/build/xschem/furlet_reg.spice
-.include $ROOT/build/xschem/furlet_mirror.spice
+.include $ROOT/build/core/furlet_core.spice
 .include $ROOT/benches/cell.spice
 
 .param cdl=100p iwe=100n
@@ -14,9 +13,7 @@ rref vref_src vref 10k
 ibreg ib_reg 0 100n
 ibmir ib_mir 0 100n
 
-* core drawn as its two cells, so the amplifier input can be split from WE
-xreg vdd 0 en vref amp_in g ib_reg furlet_reg
-xmirror vdd 0 en g we iout ib_mir furlet_mirror
+xcore vdd 0 en vref we amp_in iout ib_reg ib_mir furlet_core
 vout out_src 0 0.6
 viout iout out_src 0
 
@@ -43,16 +40,16 @@ gce ce 0 value={14u * v(x)}
 
 .control
 set num_threads=1
-save v(we) v(amp_in) v(g) v(we_cell) v(re) v(xreg.a)
+save v(we) v(amp_in) v(xcore.g) v(we_cell) v(re) v(xcore.xreg.a)
 op
 let cell_mv = 1000 * (v(we_cell) - v(re))
-print cell_mv v(we) v(g) v(xreg.a)
+print cell_mv v(we) v(xcore.g) v(xcore.xreg.a)
 ac dec 40 1 100meg
 let regulation = -v(we) / v(amp_in)
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt regulation
-let kp = mag(v(g) / v(amp_in))
+let kp = mag(v(xcore.g) / v(amp_in))
 let kp_low = kp[0]
 echo "kp = $&kp_low"
 shell python3 $ROOT/benches/post/loop.py loop.txt regulation

@@ -1,8 +1,6 @@
 * furlet_core supply current active and in power-down, WE and IOUT leakage
 
-.include $ROOT/build/xschem/furlet_reg.spice
-.include $ROOT/build/xschem/furlet_mirror.spice
-.include $ROOT/spice/furlet_core.spice
+.include $ROOT/build/core/furlet_core.spice
 
 * EN falls at 300 us with a 20 ns edge
 vdd vdd 0 {vdd}
@@ -15,7 +13,7 @@ rref vref_src vref 10k
 ibreg ib_reg 0 pwl(0 100n 300u 100n 300.02u 0)
 ibmir ib_mir 0 pwl(0 100n 300u 100n 300.02u 0)
 
-xcore vdd 0 en vref we iout ib_reg ib_mir furlet_core
+xcore vdd 0 en vref we we iout ib_reg ib_mir furlet_core
 
 * cell stand-in: 100 nA while reading, none in power-down
 vwe we we_cell 0

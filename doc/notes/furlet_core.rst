@@ -60,11 +60,77 @@ Each cell inverts EN with its own kit transistors. With EN low, G, VCASP, VR,
 A and both IB pins are pulled to VDD and the nfet bias nodes to VSS, so every
 current path is cut and WE and IOUT are high impedance.
 
+Sense pin
+---------
+
+The regulation amplifier's input gate (MI1) is the core's own pin WE_SENSE,
+routed apart from WE, which carries the sense cascode's drain and the MIM.
+The analog top (spice/furlet.spice) joins the two at the macro's WE pin, so
+the amplifier senses WE where the cell is connected. We need the split for
+verification: the core is simulated as its flat extracted netlist, and the
+loop bench breaks the regulation loop with a 0 V source (AC 1) in series
+between WE and WE_SENSE. The join must stay between the core and the WE pin,
+with well under 1 kohm from the MIM, and never through a pad, switch or
+resistor. A resistance R there sits inside the regulation loop with about
+4.7 pF and costs 7 degrees at 10 kohm during a recharge. Left open,
+WE_SENSE floats, and the amplifier drives G to a rail at the first wake-up.
+
+Layout
+------
+
+layout/furlet_core.tcl draws the core in Magic from the kit's PCells, and
+``make layout`` writes build/layout/furlet_core.gds. The block is 200.8 um by
+191 um (38354 um^2 by signoff's figure).
+
+=================  ======================================================
+Part               Placement
+=================  ======================================================
+sense and copy     two rows ``D A B B A A B B A D`` over
+                   ``D B A A B B A A B D`` (A is MS, B is MK, D a dummy
+                   with every terminal on VDD), so both centroids sit at
+                   the array's middle in x and y
+cascodes           MC1 and MC2 as four W 5 L 1 units each, ``ABBAABBA``,
+                   centred under the array
+input pair         MI1 and MI2 as two W 3.5 L 2 units each, ``ABBA`` on
+                   one tail, at the row's end nearest the spines
+small devices      four rows above the array, each device in its own
+                   guard ring, tracks on m3 above each row and one m2
+                   spine per net on the right
+MIM                a 5 x 3 bank below the transistors: four columns of
+                   CWE (WE on the top plate, VSS on one m3 sheet) and one
+                   of CVRA (VRA on top, VDD below)
+RL                 a 20-strip snake of res_high_po_0p35 beside the bank,
+                   1199.9 um as extracted
+pins               every port on m2 at the top edge
+=================  ======================================================
+
+signoff/furlet_core.toml judges the drawn core alone: zero DRC errors in the
+kit's KLayout deck and in Magic's full rules, an LVS match (54 devices
+and 26 nets once parallel units are merged, 9 ports), and its own row core_transfer_error from benches/core_transfer.sp on
+the extracted netlist. Magic's capacitance extraction gives 2.64 pF of wiring
+in all (2647 fF in the run of signoff/furlet_core.toml). About 1.0 pF of it sits on WE and 0.25 pF on VRA, from the m4 strap
+over each MIM's top plate to the m3 bottom plate (about 79 fF a unit, seen on
+a lone kit MIM too). We take it as drawn, so the regulation loop is simulated
+with 4.7% more capacitance on WE than the schematic. Wiring on G is about
+220 fF, on WE itself about 35 fF. The full-rule DRC does not run inside the
+layout script, because in this Magic it dropped RL's rpm implant from the GDS
+when run before ``gds write``.
+
+``$PYTHON_EXE layout/plot.py`` (``make layout-plot``) draws
+doc/furlet_core_layout.png from the GDS.
+
+.. image:: ../furlet_core_layout.png
+   :width: 500
+
 Results
 -------
 
-Schematic with wire-load estimates, block decks run with
+The table below is from the schematic with the wire-load estimates that it
+carried before the layout, block decks run with
 ``python3 scripts/blocksim.py benches/blocks/DECK.sp --corner CORNER``.
+core_transfer has since become the sign-off deck benches/core_transfer.sp,
+which leaves the core's netlist to sign-off, so outside sign-off it runs with
+``--include build/core/furlet_core.spice``.
 core_loop closes the control loop with a stand-in (an integrator on the cell
 potential driving a current sink on CE, Gm 0.13 mS), so its margins are the
 core's own, not the sign-off figures.
@@ -83,6 +149,11 @@ Kp at 10 nA / 1 uA                5.5/3.5  6.2/3.9  4.0/3.1  core_loop
 active current, core (uA)         2.50     2.47     2.54     core_sleep
 power-down current (nA)           0.056    0.049    0.096    core_sleep
 ================================  =======  =======  =======  ==================
+
+On the extracted layout, ``signoff sim signoff/furlet_core.toml core_transfer``
+at the three corners and both ends of the output range gave a worst transfer
+error of 0.031% at tt and ss_cold and 0.160% at ff_hot (IOUT at 0.3 V), against
+0.014% for the schematic without wire loads at tt and 0.3 V.
 
 A seeded mismatch run of the core alone (30 samples at tt, the core with the
 same control stand-in, run through ``signoff sim`` on a configuration kept out

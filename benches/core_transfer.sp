@@ -1,9 +1,5 @@
 * furlet_core transfer error, IWE swept 10 nA to 1 uA, IOUT held at vout
 
-.include $ROOT/build/xschem/furlet_reg.spice
-.include $ROOT/build/xschem/furlet_mirror.spice
-.include $ROOT/spice/furlet_core.spice
-
 .param vout=0.9
 
 * supplies and references
@@ -15,7 +11,7 @@ rref vref_src vref 10k
 ibreg ib_reg 0 100n
 ibmir ib_mir 0 100n
 
-xcore vdd 0 en vref we iout ib_reg ib_mir furlet_core
+xcore vdd 0 en vref we we iout ib_reg ib_mir furlet_core
 
 * cell and control loop stand-in
 * The control loop holds Rct at zero current whatever the WE level, so Rct is

@@ -3,15 +3,17 @@
 Furlet is a potentiostat hard macro on SKY130 (1.8 V devices) for an ingestible electrochemical sensor. It holds a
 three-electrode cell at the potential VREF - VSET and sources a 1:1 copy of the working-electrode current, 10 nA to
 1 uA, into the IOUT pin. Between samples it powers down with every cell pin in high impedance, and a small
-sequencer wakes it to a settled reading. Every block is drawn as transistors in xschem and judged on its
-schematic, and nothing is laid out yet.
+sequencer wakes it to a settled reading. Every block is drawn as transistors in xschem. The core (the regulation
+amplifier and the output mirror) is laid out in Magic and judged on its extracted netlist, and the other blocks on
+their schematics.
 
 ```
              VDD                                         VDD
               |                                           |
   VREF --[furlet_reg]--G--+--[sense]--[casc]-- WE          +--[copy]--[casc]-- IOUT
               ^           +-------------------------------'      (cascodes share VCASP)
-              WE             furlet_reg + furlet_mirror = furlet_core
+           WE_SENSE          furlet_reg + furlet_mirror = furlet_core, drawn in Magic
+                             (WE_SENSE joins WE at the macro's WE pin)
   RE VSET WE VREF --[furlet_ctrl: diff-diff input, integrator, class-A current drive]-- CE
   [furlet_bias] beta multiplier --> IB_CTRL, IB_REG, IB_MIR (about 100 nA each)
   CLK RST_N EN DELAY[2:0] --[furlet_seq]--> BIAS_EN, CE_EN, READY
@@ -61,8 +63,8 @@ its reason.
 
 ## Commands
 
-The project needs `signoff`, the sign-off command installed on every machine, besides ngspice, xschem, Yosys with
-read_slang, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. Its last line is the verdict, and only
+The project needs `signoff`, the sign-off command installed on every machine, besides ngspice, xschem, Magic,
+Netgen, KLayout, Yosys with read_slang, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. While rows stand in signoff/pending, a clean run ends in `SIGNOFF OPEN`.
 
 ```
@@ -70,8 +72,10 @@ make sim BENCH=reading CORNER=tt     # builds everything from source, then takes
 make test                            # pytest tests of the measurement code
 ```
 
-`make signoff` runs `signoff run` on each configuration in signoff/, and `.ci/run` does what a landing needs:
-build, print signoff/pending, sign off, and test. `make sim` takes any bench of signoff/furlet.toml and any corner.
+`make signoff` runs `signoff run` on each configuration in signoff/ (furlet.toml for the macro's rows,
+furlet_core.toml for the drawn core's DRC, LVS, own row and planted faults), and `.ci/run` does what a landing needs:
+build, print signoff/pending, sign off, and test. `make layout` draws the core into build/layout/furlet_core.gds,
+and `make layout-plot` redraws doc/furlet_core_layout.png from it. `make sim` takes any bench of signoff/furlet.toml and any corner.
 `make crossings` runs each block's shortest deck at the crossings of the ranges, outside CI, and prints a table for
 doc/notes/crossings.rst.
 
@@ -107,10 +111,11 @@ DELAY codes 0 to 2 over the 5% clock tolerance.
 |---|---|
 | cells/ | xschem leaf cells with their symbols, drawn by hand |
 | spice/ | furlet_core and the analog top furlet |
+| layout/ | the Magic script that draws furlet_core, and the script of its picture |
 | rtl/, flow/ | the sequencer and its Yosys mapping for transistor-level benches |
 | benches/ | one ngspice deck a row, the bench cell, post scripts and block decks (benches/blocks) |
 | gmid/ | the gm/ID sweep and look-up that the sizing comments quote |
 | scripts/ | block runner, crossings runner and sequencer netlister |
-| signoff/ | the configuration, the copy of the locked limits, and pending |
+| signoff/ | the configurations, the copy of the locked limits, and pending |
 | doc/ | design review table and design notes with each failure met |
 | tests/ | pytest tests, with tests/cases and tests/faults |
