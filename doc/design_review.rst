@@ -395,7 +395,9 @@ unless it says otherwise, and its result is in the README's table of results.
        1 kohm from the MIM, never through a pad, switch or resistor. The datasheet repeats it once it is
        written.
      - lvs of signoff/furlet_core.toml (WE and WE_SENSE apart); every bench of signoff/furlet.toml runs
-       through the join. The loop run with 1 kohm and 10 kohm in the join was not made.
+       through the join. A copy of the loop bench with a resistor between the core's WE and the join, run
+       once through signoff sim on the extracted core (tt, 100 pF, 1 uA), gave a regulation margin of 56.6
+       degrees with none, 56.2 with 1 kohm, 52.9 with 10 kohm and 24.9 with 100 kohm.
    * - RS2
      - minor
      - Breaking the regulation loop at WE_SENSE with a DC source there, or with an inductor, leaves WE

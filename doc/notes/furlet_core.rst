@@ -71,8 +71,10 @@ verification: the core is simulated as its flat extracted netlist, and the
 loop bench breaks the regulation loop with a 0 V source (AC 1) in series
 between WE and WE_SENSE. The join must stay between the core and the WE pin,
 with well under 1 kohm from the MIM, and never through a pad, switch or
-resistor. A resistance R there sits inside the regulation loop with about
-4.7 pF and costs 7 degrees at 10 kohm during a recharge. Left open,
+resistor. A resistance R there sits inside the regulation loop. On the
+extracted core at tt, 100 pF and 1 uA, a copy of the loop bench with R in
+the join gave 56.6 degrees with none, 56.2 at 1 kohm, 52.9 at 10 kohm and
+24.9 at 100 kohm. Left open,
 WE_SENSE floats, and the amplifier drives G to a rail at the first wake-up.
 
 Layout
