@@ -29,10 +29,12 @@ set num_threads=1
 
 * Newton does not find this operating point, so it comes from a transient with the loops closed. The
 * power-up with CE_EN high overshoots the cell, so a run that is not settled after 5 ms gets 60 ms.
+* The transient only hands Newton its starting point, so it steps by 20 us: the quiet
+* stretches then take few steps, and the operating point that follows is solved in full.
 set working = 0
 foreach tstop 5m 60m
   if $working = 0
-    optran 0 0 0 1u $tstop 0
+    optran 0 0 0 20u $tstop 0
     op
     let cell_mv = 1000 * (v(we) - v(re))
     let iwe_na = 1e9 * i(vwe)

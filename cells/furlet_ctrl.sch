@@ -1012,7 +1012,7 @@ N 2700 270 2700 460 {}
 N 2700 460 2740 460 {}
 N 2700 400 3420 400 {}
 C {lab_pin.sym} 2700 400 0 0 {name=l51 lab=vc}
-C {sky130_fd_pr/nfet_01v8.sym} 2760 460 0 0 {name=MC[5:0]
+C {sky130_fd_pr/nfet_01v8.sym} 2760 460 0 0 {name=MC[4:0]
 W=40
 L=20
 nf=1
@@ -1030,11 +1030,12 @@ N 2780 430 2820 430 {}
 N 2780 460 2820 460 {}
 N 2780 490 2820 490 {}
 N 2820 430 2820 900 {}
-T {integrator C, 6 x nfet W 40 L 20 from vc to VSS, 36 pF.
-It is a plain capacitor in series with R at the first
-stage's output and closes around no stage: the double
-layer compensates the loop. vc sits at 0.8 to 0.95 V,
-so the channel is inverted. R C is 116 us at tt} 2860 460 0 0 0.2 0.2 {}
+T {integrator C, 5 x nfet W 40 L 20 from vc to VSS, 30 pF.
+A plain capacitor in series with R at the first stage's
+output, closed around no stage: the double layer compensates
+the loop. vc sits at 0.8 to 0.95 V, so the channel is inverted.
+R C is about 97 us at tt; an IWE step leaves a dI/Gm tail that
+decays with R C (36 pF left 1.6 mV 200 us after 1 uA, ss_cold)} 2860 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3100 -800 0 0 {name=MPVR
 W=1
 L=8

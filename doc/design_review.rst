@@ -193,7 +193,9 @@ unless it says otherwise, and its result is in the README's table of results.
      - The cell potential was not held after a current step, and no row saw it (-17.7 mV at ss_cold 200 us
        after the 100 nA to 1 uA step).
      - A row of the project's own, cell_potential_step, holds the worst error at the end of each step of
-       the reading within 3 mV at every corner.
+       the reading within 3 mV at every corner. On the extracted core it first read 3.02 mV at ss_cold;
+       the integrator capacitor went from six units to five, so the dI/Gm tail decays with R C of 106 us
+       instead of 127 us at ss_cold (furlet_top notes, two recorded attempts).
      - reading (cell_step_error_mv)
    * - R3
      - serious
@@ -282,7 +284,7 @@ unless it says otherwise, and its result is in the README's table of results.
      - A Miller capacitor around a replica of the class-A stage has no DC operating point, because the
        replica shares the input that the loop sets for 0.6 uA + IWE. Its output sits at a rail and the
        multiplication collapses (22 to 32 degrees at 10 nA).
-     - No replica. The integrator capacitor is six NMOS units of W 40 L 20 (36 pF) from the integrator node
+     - No replica. The integrator capacitor is NMOS units of W 40 L 20 (six, 36 pF, then five, 30 pF) from the integrator node
        to VSS, which sits near 0.9 V and stays in inversion. It closes around no stage, so the amplifier is
        not Miller-compensated in the strict sense, and the schematic says so.
      - loop (10 nA and 100 nA, 1 nF and above)
@@ -368,7 +370,8 @@ unless it says otherwise, and its result is in the README's table of results.
      - minor
      - WE swings about 90 mV over 10 nA to 1 uA, not 50 mV, so a 5% eps would cost 2.3 mV of the 3 mV row.
      - eps was set near 3.5%. The loop bench puts WE 24 to 47 mV above VREF at 10 nA and 24 to 30 mV
-       below at 1 uA over the corners, and the worst cell error after a step is 2.81 mV (ss_cold).
+       below at 1 uA over the corners, and the worst cell error after a step was 2.81 mV (ss_cold, schematic),
+       3.02 mV with the core extracted, and 2.56 mV with the integrator at five units (furlet_ctrl notes).
      - reading (cell_potential_step), loop
    * - RW4
      - serious if the top devices are fixed sources

@@ -10,9 +10,9 @@ xrz3 z2 z3 0 sky130_fd_pr__res_high_po_0p35 L=810 mult=1 m=1
 xrz4 z3 0 0 sky130_fd_pr__res_high_po_0p35 L=810 mult=1 m=1
 cx x 0 25f
 
-* MC, six units at the operating point of vc
+* MC, five units at the operating point of vc
 vcap gate 0 dc {vc} ac 1
-xmc 0 gate 0 0 sky130_fd_pr__nfet_01v8 W=40 L=20 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=6
+xmc 0 gate 0 0 sky130_fd_pr__nfet_01v8 W=40 L=20 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=5
 
 .control
 set num_threads=1

@@ -58,7 +58,7 @@ either, a wake-up with every pin at VDD stalled with RE near 1.0 V and took
 187 us at ss_cold (wakeup_discharged).
 
 Integrator. R is four 810 um segments of res_high_po_0p35 (3.2 Mohm at tt)
-from x to vc, and C is six nfet W 40 L 20 units from vc to VSS (36 pF). vc
+from x to vc, and C is five nfet W 40 L 20 units from vc to VSS (30 pF). vc
 sits near 0.9 V, well above the nfet threshold, so C is in inversion. C is a
 plain capacitor. It is not a Miller capacitor and closes around no stage,
 which also keeps vc referred to VSS through supply steps. R is kept to 3.2
@@ -81,8 +81,8 @@ sink 3.3 uA, which recharges a relaxed 100 pF cell in about 12 us
 Loop. With CE a current output, V(RE) - V(WE) is the CE current times
 Rs + 1/(s Cdl), whatever WE does, so the soft WE node at 10 nA no longer
 enters the loop. The crossover is Gm/Cdl (1.2 Mrad/s at 100 pF and tt), Gm Rs
-is 0.12, and at 10 nF the crossover of 15 to 18 krad/s sits about twice above
-the integrator corner of 8.6 krad/s.
+is 0.12, and at 10 nF the crossover of 15 to 18 krad/s sits 1.5 to 1.7 times
+above the integrator corner of 10.3 krad/s (tt).
 
 Wake-up and power-down
 ----------------------
@@ -100,7 +100,7 @@ the sequencer waits between EN and CE_EN. When CE_EN rises, the follower's
 drain (MPFSW) and the pull-down (MNPDSW) are cut, and the first stage,
 saturated by a relaxed cell, drives x up and MNO sinks its full current. The
 recharge winds vc up by about 50 mV, which the integrator then takes back
-with its 116 us time constant, so the cell potential peaks at 0.512 V and
+with its R C time constant (116 us with the first 36 pF), so the cell potential peaks at 0.512 V and
 IOUT is already within 2% because the Rct and Cdl currents of that tail
 partly cancel.
 
@@ -145,7 +145,7 @@ MPCP, MNCN             4 x W 0.5 L 20       cascode bias diodes at 25 nA; they
                                             and 0.23 V on the top sources at
                                             ss_cold
 RZ1 to RZ4             4 x 810 um           R = 3.2 Mohm for Gm 0.12 mS
-MC                     6 x W 40 L 20        C = 36 pF for R C of 116 us
+MC                     5 x W 40 L 20        C = 30 pF for R C of 97 us
 MTX, MTR               W 2 L 1              gm/ID 23.5 at 50 nA/um (nfet tt)
 MTT                    4 units              200 nA, fixed, keeps gm2 flat
 MND, MNO               W 0.42 L 0.5, 1:22   22 units keep the d pole near
@@ -167,7 +167,10 @@ from WE to 1.0 V in parallel with 22 pF. ctrl_settle.sp uses its large-signal
 form, a source into WE whose current grows 19.6 mV per e-fold as WE falls, so
 that its slope matches the same Kp over the range and it never sinks.
 ctrl_integrator.sp takes RZ1 to RZ4 and MC as drawn, with 25 fF for the gates
-and drains on x.
+and drains on x. The ctrl_integrator rows are from five MC units (30 pF); every
+other row was taken with the earlier six (36 pF) and has not been run again
+with five, so the 10 nF crossovers and the step rows of ctrl_settle are the
+36 pF design's.
 
 =====================================  ========  ========  ========  ===============
 Figure                                 tt        ss_cold   ff_hot    Deck
@@ -178,8 +181,8 @@ crossover at 100 pF (kHz)              199-205   230-234   160-169   ctrl_loop
 crossover at 10 nF (kHz)               2.5-2.9   2.8-3.4   2.1-2.4   ctrl_loop
 R (Mohm)                               3.23      3.51      2.92      ctrl_integrator
 x pole (Mrad/s)                        5.3       4.3       6.6       ctrl_integrator
-C (pF)                                 36.1      36.1      35.0      ctrl_integrator
-R C (us)                               116       127       102       ctrl_integrator
+C (pF)                                 30.1      30.1      29.1      ctrl_integrator
+R C (us)                               97.0      105.5     85.0      ctrl_integrator
 cell error at 100 nA, stand-in (mV)    -0.84     -0.71     -0.80     ctrl_offset
 cell error, WE at VREF (mV)            -0.10     -0.07     -0.04     ctrl_offset
 cell error, WE 50 mV above (mV)        1.96      1.47      2.13      ctrl_offset
@@ -223,18 +226,30 @@ wake-up into a relaxed 10 nF cell.
 Limits
 ------
 
-The integrator corner sits below Gm/(10 nF) by 1.0 (ff_hot) to 1.7
-(ss_cold), not by the factor of 2 we aimed for. The loop does not need more:
-the 10 nF margins are 63 to 77 degrees. A larger C lengthens every tail,
-though. With nine MC units the corner would sit 1.6 to 2.5 times below, and
-the 1 uA step at ff_hot then ends at -2.99 mV (ctrl_settle, on the netlist
-used while sizing), so six units were kept.
+The integrator corner first sat below Gm/(10 nF) by 1.0 (ff_hot) to 1.7
+(ss_cold) with six MC units, not by the factor of 2 we aimed for. The loop
+does not need more: the 10 nF margins were 63 to 77 degrees. A larger C
+lengthens every tail, though. With nine MC units the corner would sit 1.6 to
+2.5 times below, and the 1 uA step at ff_hot then ends at -2.99 mV
+(ctrl_settle, on the netlist used while sizing), so six units were kept.
+
+With the core drawn and extracted, six units were no longer enough for the
+step row: a step of IWE leaves a cell error of dI/Gm (about 8 mV for 1 uA)
+that decays with R C, and 200 us after the 1 uA step the extracted macro read
+-3.02 mV at ss_cold against 3 mV (reading bench, in a .ci/run of commit
+fd55977 that was stopped after 40 minutes; 1.6 mV of it is that tail, the
+rest eps times the WE offset). MC is now five units, R C 97 us at tt and
+106 us at ss_cold, and the corner sits below Gm/(10 nF) by 0.8 to 1.4. The
+same reading bench gives 2.06, 2.56 and 1.90 mV at tt, ss_cold and ff_hot
+(``signoff sim`` on the extracted core, one corner each), and the control
+loop at 10 nF loses about 3 degrees: 64.2 at ss_cold with 1 uA (67.6 with six
+units) and 64.0 with 10 nA (67.4), loop bench, extracted core.
 
 The systematic error with WE away from VREF is the largest error left. It is
 now set by design, eps times the WE offset, about 4%, where before it was the
 drift of the gm ratio of two device types. Over 10 nA to 1 uA it is within
 -1.2 to +1.8 mV in the whole macro (loop bench), and with the integrator's
-tail 200 us after a step it reaches 2.81 mV at ss_cold (reading bench). A
+tail 200 us after a step it reaches 2.56 mV at ss_cold (reading bench, five MC units, extracted core). A
 smaller eps would shrink it, but sigma(eps) is about 1% from the tail units,
 and eps below zero brings back the latch, so about 3.5% was kept.
 

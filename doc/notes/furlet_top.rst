@@ -4,7 +4,8 @@ Top-level design notes
 The analog top (spice/furlet.spice) joins the reference, the control
 amplifier and the core, and the benches run it with the bench cell and the
 sequencer. The failures below were met while assembling it. Each names the
-bench that showed it. All runs are on the schematics.
+bench that showed it. Runs before the core was drawn are on the schematics;
+the rest name their netlist.
 
 Failures met on the way
 -----------------------
@@ -93,6 +94,34 @@ Loop bench did not settle at 10 nF and 10 nA
    and failed the bench's own 1 mV check at tt and ss_cold, so it retries
    with 60 ms as well.
 
+Sign-off ran past its time on the extracted core
+   The first .ci/run with the drawn core (commit fd55977) was stopped after
+   40 minutes, with the loop bench still running and the supply bench not
+   yet started. Three things made it slow. The loop bench's operating
+   points came from transients with a 1 us step: the point at tt, 10 nF and
+   10 nA ran 23 minutes in that run, and a copy of that run folder took 818 s
+   outside sign-off (724 s with the schematic core in its place), where a
+   20 us step took 84 s and gave the same operating point and the same
+   margins to six digits (69.6106 and 92.8711 degrees). The bench also solved three transient operating points a
+   point. It now has a third copy of the macro, with both loops closed and
+   no injection, whose WE drives the control copy's WE input, so that one
+   transient gives every operating point, and the AC run keeps it
+   (keepopinfo) for the checks. Each copy has its own VREF, VSET and EN
+   resistors, since a shared VREF carried the regulation copy's injection
+   into the control copy (0.75 degrees at ff_hot, 100 pF, 1 uA). The supply
+   bench, whose sequencer runs as transistors at reltol 1e-5, took 31
+   minutes at tt (signoff sim, beside other runs). Per timepoint the schematic core costs
+   the same as the extracted one (344 and 384 s for the first 40 us), and
+   device evaluation is three quarters of the time. Bypassing unchanged
+   devices, KLU and a 25 ns longest step (a 5 ns step before) took the first
+   40 us from 384 to 211 s with the same count, and the whole run to 13.8
+   minutes (copies of the run folder, beside other runs). Its reading now starts 3.4 us after reset instead of 10 us, and
+   power-down is read 40 to 60 us after EN falls (39 to 99 us before): the
+   supplies' tail after EN falls is 12 nA over the first 10 us, 3.6 nA
+   after 14 us and about 1.5 nA after 60 us at tt. A looser trtol (50) made
+   the count run early (CE_EN at 30.98 and 26.2 us instead of 33.84 us), so
+   it was not kept.
+
 Transfer sweep lost the cell near 0.6 uA
    A DC sweep of the Faradaic current, continued from the settled point at
    100 nA, held the cell up to 0.5 uA and then fell into the collapsed state
@@ -151,10 +180,19 @@ Gain and cell-potential error at 3 sigma (rows gain_error and cell_potential_err
    10 mV) and 1.93% (limit 4%) at tt, 30 samples (.ci/run of 6c0af1e).
 
 Cell potential after a step (row cell_potential_step, at most 3 mV)
-   2.12 mV at tt, 2.81 mV at ss_cold and 2.11 mV at ff_hot (.ci/run of
-   6c0af1e), at the end of the 1 uA step at tt and ss_cold and of the 10 nA
-   step at ff_hot. About 1.2 mV of it is eps times
-   the WE offset, the rest the integrator's tail 200 us after the step.
+   Attempt 1: six MC units (36 pF) in the control amplifier's integrator.
+   On the schematic, 2.12 mV at tt, 2.81 mV at ss_cold and 2.11 mV at
+   ff_hot (.ci/run of 6c0af1e), at the end of the 1 uA step at tt and
+   ss_cold and of the 10 nA step at ff_hot. With the core extracted, 2.34,
+   3.02 and 2.00 mV (reading bench in the stopped .ci/run of fd55977): the
+   row failed at ss_cold. About 1.4 mV of the ss_cold figure is eps times
+   the WE offset, the rest the integrator's tail dI/Gm exp(-t/(R C)) 200 us
+   after the step.
+
+   Attempt 2 (this design): five MC units (30 pF), R C 106 us at ss_cold
+   instead of 127. 2.06, 2.56 and 1.90 mV at tt, ss_cold and ff_hot
+   (``signoff sim`` of the reading bench on the extracted core, one corner
+   each); the .ci/run figures are in the README.
 
 Output noise (stretch row output_noise, at most 20 pA)
    The noise bench gives 25.0 pA at tt, 25.2 pA at ss_cold and 24.7 pA at
