@@ -33,7 +33,10 @@ Loop bench froze its own inputs
    at 0 V. The RE input now takes a series injection (the inputs are gates,
    so this is exact), and the WE input is driven by a copy of WE that is
    frozen at the operating point before the AC run. A second operating point
-   with the frozen copy must land within 1 mV of the first, or the run fails.
+   with the frozen copy had to land within 1 mV of the first, or the run
+   failed. The frozen copy is now a third copy of the macro, with both loops
+   closed and no injection, and the control copy must land within 1 mV of
+   it (see "Sign-off ran past its time on the extracted core").
    Freezing the regulation amplifier's input instead opens the regulation
    loop at DC, and its common mode then drifts, so that loop takes a plain
    series injection.
@@ -172,12 +175,16 @@ Phase margins (rows phase_margin_control and phase_margin_regulation, at least 4
    .ci/run of commit 6c0af1e gives, worst over the 63 points, 55.4 degrees
    in the control loop and 58.2 in the regulation loop, both at ff_hot,
    100 pF and 1 uA. At 10 nA and 10 nF the bench needs its 60 ms retries
-   to settle (above).
+   to settle (above). With the core extracted and the integrator at five
+   units, the .ci/run of e20d674 gives 56.0 and 54.5 degrees, both at
+   ff_hot, 100 pF and 1 uA.
 
 Gain and cell-potential error at 3 sigma (rows gain_error and cell_potential_error)
    Attempt 1: four of 30 samples settled with the cell near 0.27 V. Attempt 2
    (this design): every sample settles, and the rows give 6.43 mV (limit
-   10 mV) and 1.93% (limit 4%) at tt, 30 samples (.ci/run of 6c0af1e).
+   10 mV) and 1.93% (limit 4%) at tt, 30 samples (.ci/run of 6c0af1e), and
+   3.91 mV and 1.61% with the core extracted (.ci/run of e20d674, its own
+   30 samples).
 
 Cell potential after a step (row cell_potential_step, at most 3 mV)
    Attempt 1: six MC units (36 pF) in the control amplifier's integrator.
@@ -190,11 +197,14 @@ Cell potential after a step (row cell_potential_step, at most 3 mV)
    after the step.
 
    Attempt 2 (this design): five MC units (30 pF), R C 106 us at ss_cold
-   instead of 127. 2.06, 2.56 and 1.90 mV at tt, ss_cold and ff_hot
-   (``signoff sim`` of the reading bench on the extracted core, one corner
-   each); the .ci/run figures are in the README.
+   instead of 127. 2.06, 2.56 and 1.90 mV at tt, ss_cold and ff_hot on the
+   extracted core (.ci/run of e20d674, and the same in single ``signoff
+   sim`` runs before it), and 2.36 mV at ss_cold on the schematic
+   (``signoff sim --schematic``, reading bench at ss_cold).
 
 Output noise (stretch row output_noise, at most 20 pA)
    The noise bench gives 25.0 pA at tt, 25.2 pA at ss_cold and 24.7 pA at
-   ff_hot (.ci/run of 6c0af1e). The device breakdown has not been recorded yet, so no attempt has
-   been made on this row.
+   ff_hot on the schematic (.ci/run of 6c0af1e), and 24.9, 25.1 and 24.6 pA
+   with the core extracted and the integrator at five units (.ci/run of
+   e20d674). The device breakdown has not been recorded yet, so no attempt
+   has been made on this row.

@@ -21,38 +21,56 @@ their schematics.
 
 ## Results
 
-Every figure is from the schematic (no layout yet), from the `signoff run` that `.ci/run` made on a fresh clone of
-commit 6c0af1e, with an empty HOME, on 2026-12-25 (table.md and values.csv in build/signoff/furlet/spec), at tt,
-ss_cold and ff_hot. The mismatch rows use 30 fixed-seed samples at tt. That run ended in `SIGNOFF OPEN`, with every
-open row on signoff/pending, passed its planted fault and the 28 pytest tests, and took 32.7 minutes on 8 cores,
-over the 30 minutes aimed at. The supply bench, whose sequencer runs as transistors at reltol 1e-5, takes about
-18 minutes of it in one run.
+Two runs of `.ci/run`, each on a fresh clone with an empty HOME on 2026-12-25, give the figures below (table.md and
+values.csv in build/signoff/furlet/spec), at tt, ss_cold and ff_hot; the mismatch rows use 30 fixed-seed samples at
+tt. The extracted column is from commit e20d674: the core (furlet_reg and furlet_mirror) as extracted from its
+layout by sign-off, the reference, the control amplifier and the sequencer from their schematics. It ended in
+`SIGNOFF OPEN` for furlet.toml, with the 8 failing rows all on signoff/pending, and `SIGNOFF PASS` for
+furlet_core.toml, passed the 28 pytest tests, and took 25.1 minutes on 8 cores. The schematic column is from commit
+6c0af1e, every block from its schematic, before the core was drawn; that run took 32.7 minutes. Two things differ
+besides the layout: the control amplifier's integrator had six capacitor units (36 pF) where it now has five
+(30 pF), which moves the reading and step rows, and each run draws its own 30 mismatch samples from its own
+netlist. To separate the two, `signoff sim` of the reading bench at ss_cold on the schematic of e20d674 gives
+0.054% (reading) and 2.36 mV (cell_potential_step), against 0.074% and 2.56 mV on the extracted core.
 
-| Row | Limit | Worst figure | Where | Bench | Status |
-|---|---|---|---|---|---|
-| reading_tt | at most 3% | 0.12% | tt | reading | met |
-| reading | at most 3% | 0.22% | ss_cold | reading | met |
-| cell_potential_step (own row) | at most 3 mV | 2.81 mV | ss_cold, end of the 1 uA step (least 2.11, at ff_hot) | reading | met |
-| transfer_error | at most 3% | 0.034% | ss_cold, IOUT at 0.3 V | transfer | met |
-| transfer_error_30n (stretch) | at most 2% | 0.034% | ss_cold, IOUT at 0.3 V | transfer | met |
-| cell_potential_error | within 10 mV, 3 sigma | 6.43 mV | tt | mismatch | met |
-| gain_error | within 4%, 3 sigma | 1.93% | tt | mismatch | met |
-| wakeup_time | at most 100 us | 76.1 us | ss_cold (72.9 at tt, 66.3 at ff_hot) | wakeup | met |
-| ready_error (own row) | at most 2% | 0.41% | ss_cold | wakeup | met |
-| wakeup_discharged_time (own row) | at most 100 us | 74.5 us | ss_cold, pins from 0 V | wakeup_discharged | met |
-| wakeup_discharged_ready (own row) | at most 2% | 0.65% | ss_cold, pins from VDD | wakeup_discharged | met |
-| phase_margin_control | at least 45 deg | 55.4 deg | ff_hot, 100 pF, 1 uA (63 points) | loop | met |
-| phase_margin_regulation | at least 45 deg | 58.2 deg | ff_hot, 100 pF, 1 uA (63 points) | loop | met |
-| reference_startup | at most 20 us | 6.79 us | ss_cold | startup | met |
-| restart_cell_potential (own row) | at most 3 mV | 0.54 mV | ff_hot | startup | met |
-| restart_output (own row) | at most 3% | 0.0032% | ss_cold | startup | met |
-| collapse_recovery (own row) | at most 3 mV | 0.79 mV | ss_cold | collapse | met |
-| active_current | at most 6 uA | 5.00 uA | tt | supply | met |
-| powerdown_current | at most 50 nA | 4.04 nA | ff_hot | supply | met |
-| output_noise (stretch) | at most 20 pA | 25.2 pA | ss_cold (least 24.7, at ff_hot) | noise | **open** |
-| model_agreement | at most 0.5 pp | | | model | not built |
-| sequencer_bench, sequencer_reset | no failure | | | sequencer | not built |
-| flow_routing, flow setup and hold | no violation, slack 0 or more | | | flow | not built |
+| Row | Limit | Schematic, 6c0af1e | Extracted core, e20d674 | Where (extracted) | Bench | Status |
+|---|---|---|---|---|---|---|
+| reading_tt | at most 3% | 0.12% | 0.0053% | tt | reading | met |
+| reading | at most 3% | 0.22% (ss_cold) | 0.081% | ff_hot | reading | met |
+| cell_potential_step (own row) | at most 3 mV | 2.81 mV (ss_cold) | 2.56 mV | ss_cold, end of the 1 uA step (least 1.90, ff_hot) | reading | met |
+| transfer_error | at most 3% | 0.034% (ss_cold) | 0.127% | ff_hot, IOUT at 0.3 V | transfer | met |
+| transfer_error_30n (stretch) | at most 2% | 0.034% (ss_cold) | 0.127% | ff_hot, IOUT at 0.3 V | transfer | met |
+| cell_potential_error | within 10 mV, 3 sigma | 6.43 mV | 3.91 mV | tt | mismatch | met |
+| gain_error | within 4%, 3 sigma | 1.93% | 1.61% | tt | mismatch | met |
+| wakeup_time | at most 100 us | 76.1 us (ss_cold) | 79.8 us | ss_cold (67.2 at ff_hot) | wakeup | met |
+| ready_error (own row) | at most 2% | 0.41% (ss_cold) | 0.49% | ff_hot | wakeup | met |
+| wakeup_discharged_time (own row) | at most 100 us | 74.5 us (ss_cold) | 80.5 us | ss_cold, pins from VDD | wakeup_discharged | met |
+| wakeup_discharged_ready (own row) | at most 2% | 0.65% (ss_cold) | 0.48% | ff_hot, pins from 0 V | wakeup_discharged | met |
+| phase_margin_control | at least 45 deg | 55.4 deg (ff_hot, 100 pF, 1 uA) | 56.0 deg | ff_hot, 100 pF, 1 uA (63 points) | loop | met |
+| phase_margin_regulation | at least 45 deg | 58.2 deg (ff_hot, 100 pF, 1 uA) | 54.5 deg | ff_hot, 100 pF, 1 uA (63 points) | loop | met |
+| reference_startup | at most 20 us | 6.79 us (ss_cold) | 6.78 us | ss_cold | startup | met |
+| restart_cell_potential (own row) | at most 3 mV | 0.54 mV (ff_hot) | 0.43 mV | ff_hot | startup | met |
+| restart_output (own row) | at most 3% | 0.0032% (ss_cold) | 0.0039% | ss_cold | startup | met |
+| collapse_recovery (own row) | at most 3 mV | 0.79 mV (ss_cold) | 0.94 mV | ss_cold | collapse | met |
+| active_current | at most 6 uA | 5.00 uA | 5.01 uA | tt | supply | met |
+| powerdown_current | at most 50 nA | 4.04 nA | 4.40 nA | ff_hot | supply | met |
+| output_noise (stretch) | at most 20 pA | 25.2 pA (ss_cold) | 25.1 pA | ss_cold (least 24.6, ff_hot) | noise | **open** |
+| model_agreement | at most 0.5 pp | | | | model | not built |
+| sequencer_bench, sequencer_reset | no failure | | | | sequencer | not built |
+| flow_routing, flow setup and hold | no violation, slack 0 or more | | | | flow | not built |
+
+The two power-down figures are read at different times: 39 to 99 us after EN falls in the first run and 40 to 60 us
+after in the second, where the supplies' tail has not quite ended (1.73 nA at tt in the second run, against 1.49 nA
+over 39 to 99 us in a `signoff sim` of the earlier timing on the extracted core). The regulation margin at ff_hot,
+100 pF and 1 uA is 54.4 degrees on the extracted core with either integrator (54.42 with six units, in a .ci/run of
+fd55977 that was stopped after 40 minutes), against 58.2 on the schematic, so the drawn core costs it about 3.8
+degrees; its wiring adds about 1 pF on WE. Sign-off notes that the
+mismatch, loop and noise benches reach their operating points through ngspice's transient fallback; each of them
+checks that it landed in the working state (cell potential, WE current, supply current) and fails otherwise.
+
+The drawn core alone (signoff/furlet_core.toml, same run): no DRC error, an LVS match, a transfer error of at most
+0.160% (ff_hot, IOUT at 0.3 V) on its extracted netlist, and both planted layout faults caught by LVS; the block is
+200.8 by 191 um (38354 um^2).
 
 Both loops hold their margin because the control amplifier's first stage has a common-mode gain of set, positive
 sign (about 4%). With CE driven as a current and WE sourced by the sense device, the cell floats between two current
