@@ -6,8 +6,11 @@ sign-off, with ``make crossings`` (scripts/crossings.py, which runs scripts/bloc
 schematic netlists). The four crossings are fast and hot at the low supply (ff, 70 C, 1.62 V), slow and
 hot at the low supply (ss, 70 C, 1.62 V), slow devices with low resistors and capacitors, and fast
 devices with high ones, each of the last two at its corner's own supply and temperature. The table
-below is that run's output, from 2026-12-25 on this design, with the figures rounded to four digits.
-Every run gave its figures and no error.
+below is that run's output, from 2026-12-25, with the figures rounded to four digits. Every run gave
+its figures and no error. It was made with six capacitor units (36 pF) in the control amplifier's
+integrator; the integrator now has five (doc/notes/furlet_ctrl.rst), and the crossings have not been
+run again since, so the furlet_ctrl rows are the 36 pF design's. The core's rows are from its
+schematic as it was then, with wire-load estimates that have since been removed, not from its layout.
 
 The control amplifier's deck runs it against a stand-in for the core, so its rows show the amplifier's
 own offset and its common-mode gain (the cell error with WE 50 mV above and below VREF, about 4% of
