@@ -12,7 +12,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xsche
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 SEQ_PORTS := CLK RST_N EN DELAY2 DELAY1 DELAY0 BIAS_EN CE_EN READY
 
-.PHONY: all deps gmid netlists core layout layout-plot seq sim signoff crossings test clean
+.PHONY: all deps gmid netlists core layout layout-plot seq sim signoff crossings datasheet-plots model-records sequencer flow flow-plot test clean
 
 all: deps gmid netlists core layout seq
 
@@ -74,6 +74,33 @@ signoff: all
 # each block's shortest deck at the crossings of the ranges, outside CI; the table goes into doc/notes/crossings.rst
 crossings: all
 	$(PYTHON) scripts/crossings.py
+
+# the model's records over temperature at tt, outside CI: tables in build/model_records, plots in doc/
+model-records: all
+	signoff sim $(CONFIG) model --corner tt --at temp=0,27,70 -j 1 --out build/model_records
+	$(PYTHON) model/records.py build/model_records/spec/model build/model_records
+	$(PYTHON) model/plot.py build/model_records
+
+# the sequencer's testbench and reset test in Icarus, as the sequencer bench runs them
+sequencer:
+	$(PYTHON) scripts/sequencer_bench.py --out build/sequencer
+
+FLOW_RUN := build/flow
+
+# the sequencer through the stock OpenROAD flow, as the flow bench runs it
+flow:
+	SIGNOFF_DIR=$(FLOW_RUN) flow/run_flow.sh
+
+# the routed sequencer's picture in doc/, committed with its script
+flow-plot: flow
+	$(PYTHON_EXE) flow/plot_layout.py $(FLOW_RUN)/orfs/results/sky130hd/furlet_seq/base/6_final.gds
+
+# the datasheet's curves, drawn from the runs of the last `make signoff`
+PLOTS := transfer wakeup margins noise_density startup
+
+datasheet-plots:
+	@test -f build/signoff/furlet/spec/values.csv || { echo "no sign-off run in build/signoff/furlet: run make signoff first"; exit 1; }
+	for plot in $(PLOTS); do $(PYTHON) scripts/plots/$$plot.py || exit 1; done
 
 test: deps
 	$(PYTHON) -m pytest -q tests

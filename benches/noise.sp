@@ -51,10 +51,16 @@ print cell_mv iwe_na supply_ua
 
 * working state: cell held, current in WE, reference running
 if $working = 1
-  noise v(sense) vset dec 20 1 1k
+  * one point a summary, so that noise2 holds each device's total for the breakdown
+  noise v(sense) vset dec 20 1 1k 1
   setplot noise2
   let out_pa_rms = 1e3 * onoise_total
   print out_pa_rms
+  print all > noise_totals.txt
+  setplot noise1
+  set wr_singlescale
+  set wr_vecnames
+  wrdata noise_spectrum.txt onoise_spectrum
 else
   echo "error: the operating point is not the working state"
 end

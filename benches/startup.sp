@@ -40,8 +40,14 @@ viout_ramp iout_ramp out_ramp 0
 
 .control
 set num_threads=1
-save i(vib_reg) i(vib_ctrl) i(vib_mir) i(vwe_ramp) i(viout_ramp) v(we_ramp) v(re_ramp)
+save i(vib_reg) i(vib_ctrl) i(vib_mir) i(vwe_ramp) i(viout_ramp) v(we_ramp) v(re_ramp) v(ramp) v(en)
 tran 100n 4.5m 0 1u
+
+* waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata startup_wave.txt v(ramp) v(we_ramp) v(re_ramp) i(vwe_ramp) i(viout_ramp) v(en) i(vib_reg)
+
 
 * reference start on the EN step
 meas tran ib_final avg i(vib_reg) from=70u to=80u

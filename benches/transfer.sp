@@ -40,6 +40,8 @@ tran 1u 5150u 0 2u
 compose ends values 250 500 750 1000 1250 1500 1750 2000 2250 2500 2750 3150 3550 3950 4350 4750 5150
 let errors = vector(17)
 let cells = vector(17)
+let levels = vector(17)
+let deviations = vector(17)
 let k = 0
 while k < 17
   let t1 = ends[k] * 1e-6
@@ -48,6 +50,8 @@ while k < 17
   meas tran iout_level avg i(viout) from=$&t0 to=$&t1
   meas tran cell_level avg v(we) from=$&t0 to=$&t1
   meas tran re_level avg v(re) from=$&t0 to=$&t1
+  let levels[k] = iwe_level
+  let deviations[k] = 100 * (iout_level / iwe_level - 1)
   let errors[k] = 100 * abs(iout_level / iwe_level - 1)
   let cells[k] = 1000 * abs(cell_level - re_level - 0.5)
   let k = k + 1
@@ -56,6 +60,7 @@ let error30_pct = vecmax(errors[0,13])
 let error_pct = vecmax(errors)
 let cell_error_max_mv = vecmax(cells)
 print errors
+print levels deviations > transfer_levels.txt
 print error_pct error30_pct cell_error_max_mv
 .endc
 .end

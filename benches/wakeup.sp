@@ -35,8 +35,14 @@ vifar ifar 0 pwl(0 0 5.53u 0 5.54u 1 205.53u 1 205.54u 0 1205.53u 0 1205.54u 0.1
 
 .control
 set num_threads=1
-save i(viout) v(we) v(re) v(ready) v(xcell.interface)
+save i(viout) v(we) v(re) v(ready) v(xcell.interface) v(en) v(bias_en) v(ce_en)
 tran 10n 1500u 0 50n
+
+* waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup_wave.txt i(viout) v(we) v(re) v(xcell.interface) v(en) v(bias_en) v(ce_en) v(ready)
+
 let layer = v(we) - v(xcell.interface)
 let cell = v(we) - v(re)
 meas tran final avg i(viout) from=1450u to=1500u

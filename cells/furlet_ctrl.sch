@@ -1710,8 +1710,8 @@ T {WE pair, the RE pair's twin
 on the shifted WE and VREF.
 Tail nine units W 2 L 16, 250 nA} 2380 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 -200 0 0 {name=MNFREF
-W=10
-L=10
+W=20
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1753,8 +1753,8 @@ N 1580 -30 1580 -10 {}
 N 1580 -10 1620 -10 {}
 C {lab_pin.sym} 1620 -10 0 1 {name=l114 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 100 0 0 {name=MNFWE
-W=10
-L=10
+W=20
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1796,8 +1796,9 @@ N 1580 270 1580 290 {}
 N 1580 290 1620 290 {}
 C {lab_pin.sym} 1620 290 0 1 {name=l119 lab=VSS}
 T {level shift: matched NMOS followers
-W 10 L 10, 100 um^2 so that they add
-0.5 mV sigma at the input. Each sits in
+W 20 L 20, 400 um^2, for their flicker
+noise, which reaches the cell directly
+(0.17 mV sigma each). Each sits in
 its own deep n-well with bulk on source:
 with bulk on VSS the body effect cut the
 WE path's gain to about 0.8. Sinks

@@ -12,7 +12,8 @@ to RV10), and so was the core that changed with it (RC rows). The control amplif
 to two PMOS pairs with a common-mode gain of set sign after the loop bench failed, was reviewed again with
 device runs and a small-signal model before it was built in full (RW rows). The core's separate sense pin
 WE_SENSE, which lets the loop bench break the regulation loop on the extracted core, was reviewed the same
-way, by hand calculation, while the change was made (RS rows). Each row gives the failing case, its severity,
+way, by hand calculation, while the change was made (RS rows). The sequencer's flow and testbench showed
+two more cases at the block's boundary once they were built (SF rows). Each row gives the failing case, its severity,
 the fix or the reason for none, and the run that covers it. A run named here is a bench of signoff/furlet.toml
 unless it says otherwise, and its result is in the README's table of results.
 
@@ -39,8 +40,8 @@ unless it says otherwise, and its result is in the README's table of results.
        the bias wait or the 100 us row.
      - CLK is fixed at 1 MHz within 5%, the bias wait is 8(DELAY+1) clocks with codes below 2 taken as 2.
        READY now follows CE_EN by a fixed 64 clocks (case C2).
-     - wakeup (ready_error row, IOUT error from READY on); the self-checking sequencer bench at DELAY 0, 2
-       and 7 is not built yet and is listed in signoff/pending
+     - wakeup (ready_error row, IOUT error from READY on); sequencer (sequencer_bench, every DELAY code at
+       both ends of the clock tolerance)
    * - DR3
      - serious
      - A free-running sequencer clock drew about 0.25 uA in sleep against the 50 nA row, while the row
@@ -137,10 +138,14 @@ unless it says otherwise, and its result is in the README's table of results.
    * - S1
      - minor
      - With the clear written as one combined RST_N AND EN edge, a RST_N pulse while EN is low gives no
-       event, so Icarus leaves every output unknown after reset.
-     - Not in the logic yet: the flops still clear on the combined RST_N AND EN. The Icarus reset test
-       that shows the case comes with the sequencer's self-checking bench, and the fix with it.
-     - Icarus reset test, not built yet (signoff/pending, furlet:spec:sequencer_reset)
+       event, so Icarus leaves every output unknown after reset. The mapped netlist had a second case: EN
+       released the clear while the clock gate's latch was still unknown, and the first clock edge then
+       left every output unknown.
+     - The counter clears on RST_N AND enabled. enabled is a flop that EN low clears at once and the first
+       falling clock edge with EN high sets, so RST_N reaches the flops as an edge whatever EN does, and the
+       clear is released half a period ahead of the first counting edge. It adds one dfrtn_1 and no clock in
+       power-down, where the port gate holds CLK high.
+     - sequencer (sequencer_reset, on the RTL and on the mapped netlist; sequencer_bench)
    * - S2
      - minor
      - READY comes W + 65 clocks after EN, so only DELAY codes 0 to 2 give a valid reading within 100 us
@@ -158,9 +163,11 @@ unless it says otherwise, and its result is in the README's table of results.
      - Nothing times EN against CLK at the or2b. EN arriving 0.2 ns before the clock edge at the pin
        makes a runt pulse and a recovery violation on every flop.
      - EN must change after CLK rises at the pin and settle before CLK falls (476 ns at 1.05 MHz). Every
-       bench moves EN 25 to 30 ns after a rising CLK edge. The flow's SDC will carry matching input delays
-       on EN.
-     - reading, wakeup and supply (EN timing); flow, not built yet (signoff/pending); datasheet
+       bench moves EN 25 to 30 ns after a rising CLK edge, and the flow's SDC gives EN the same input
+       delays.
+     - reading, wakeup and supply (EN timing); flow (EN's input delays of 25 and 30 ns in
+       flow/orfs/furlet_seq.sdc, with the gating setup and hold checks at port_gate at the slow and fast
+       corners); datasheet
    * - P1
      - serious
      - The Miller capacitor keeps the voltage of the last reading across it through power-down, so the
@@ -229,13 +236,20 @@ unless it says otherwise, and its result is in the README's table of results.
    * - R7
      - minor
      - Output noise was 41.2 pA against the 20 pA stretch row, with no breakdown by device.
-     - Not addressed yet; the breakdown comes with the noise work listed in signoff/pending.
-     - noise (stretch)
+     - The noise bench prints the split by block (ctrl_pa, core_pa, bias_pa, cell_pa, bench_pa) and lists the
+       largest devices. The control amplifier's first stage carries about 84% of the noise power, nearly all
+       of it flicker noise. The largest single devices, the top units of its bottom mirror, are held by
+       0.15 V of headroom at ss_cold. The followers, next in size, went from W 10 L 10 to W 20 L 20, which
+       moved the output noise from 24.9 to 23.7 pA at tt. The stretch row stays open (furlet_ctrl notes,
+       section Noise).
+     - noise (stretch; benches/post/noise.py and tests/test_noise_post.py)
    * - R8
      - minor
      - A relaxed 10 nF cell takes about 1.9 ms to recharge, and no row asks for it.
-     - Not addressed yet; the datasheet will give the recharge current and wake-up time against Cdl.
-     - datasheet (listed in signoff/pending)
+     - The model gives the recharge current (3.6 to 4.6 uA over the corners) and the wake-up time against
+       Cdl, and the datasheet states both. At tt a relaxed 10 nF cell is settled about 1.5 ms after EN,
+       and cells above about 300 pF need more than 100 us, so a user must wait longer than READY there.
+     - model bench; make model-records (doc/notes/model.rst); datasheet
    * - R9
      - serious
      - The reference started only on an EN edge, so a slow supply ramp with EN high, a supply dip, or a
@@ -409,3 +423,19 @@ unless it says otherwise, and its result is in the README's table of results.
        WE_SENSE, exact at DC because the load is a gate, and fails when the operating point is not the
        working state.
      - loop (pm_regulation_deg), tests/test_loop_post.py
+   * - SF1
+     - minor
+     - The benches drive CLK with 5 ns edges (3 ns from 20 to 80%), past the 1.5 ns that the kit's timing
+       tables reach at the port gate's input, so the flow's timing extrapolates the or2b's delay and its
+       log reports a max-transition violation there. No row judges slew.
+     - None in the logic. The datasheet asks for CLK edges of 1.5 ns or less (20 to 80%), and the flow's
+       SDC keeps the benches' 3 ns so that its slack covers them.
+     - flow (log of its timing session); datasheet
+   * - SF2
+     - minor
+     - RST_N enters the clear without a synchroniser, so a release while EN is high and CLK runs can miss
+       recovery at the counter's flops.
+     - None in the logic. RST_N must be released while EN is low: enabled then holds the clear until the
+       first falling clock edge with EN high, half a period ahead of the first counting edge. The datasheet
+       states it.
+     - sequencer (RST_N pulses with EN low); datasheet

@@ -17,12 +17,11 @@ module furlet_seq (
     localparam int SETTLE_CLOCKS = 64;
 
     logic       clear_n;
+    logic       enabled;
     logic       clock_held;
     logic       clock_count;
     logic [7:0] count;
     logic [7:0] bias_wait;
-
-    assign clear_n = RST_N & EN;
 
     // EN moves only while CLK is high, so the OR gate cannot cut a pulse short on either edge
     sky130_fd_sc_hd__or2b_1 port_gate (
@@ -36,6 +35,17 @@ module furlet_seq (
         .GATE(~READY),
         .CLK (clock_held)
     );
+
+    // The counter's clear follows EN down at once but is released at the first falling clock edge with EN
+    // high, half a period ahead of the first counting edge.
+    always_ff @(negedge clock_held or negedge EN) begin
+        if (!EN) enabled <= 1'b0;
+        else     enabled <= 1'b1;
+    end
+
+    // In simulation enabled is X from power-up until the first wake-up, so RST_N enters the clear itself and a
+    // RST_N pulse while EN is low still reaches the flops as an edge.
+    assign clear_n = RST_N & enabled;
 
     assign bias_wait = (DELAY < 3'd2) ? 8'd24 : ({5'd0, DELAY} + 8'd1) << 3;
 

@@ -125,8 +125,9 @@ Devices                Size                 Reason
 MPRE, MPSET            W 35 L 2             70 um^2 for offset; gm/ID 18 at
                                             3.6 nA/um (pfet tt), 125 nA a side
 MPREF, MPWE            W 35 L 2             twin of the RE pair
-MNFREF, MNFWE          W 10 L 10            followers, 100 um^2, 0.34 mV sigma
-                                            each; bulk on source
+MNFREF, MNFWE          W 20 L 20            followers, 400 um^2 for flicker
+                                            noise, 0.17 mV sigma each; bulk
+                                            on source
 MNSREF, MNSWE          W 5 L 20             follower sinks on vbn, 100 nA,
                                             100 um^2
 MPT, MPTW              9 x W 2 L 16         250 nA tails, 32 um^2 units, so
@@ -222,6 +223,49 @@ run at the crossings of the ranges; the present one is in the crossings table
 
 Not run on this block alone: mismatch, noise, supply steps and dips, and a
 wake-up into a relaxed 10 nF cell.
+
+Noise
+-----
+
+Nearly all of the output noise at 100 nA comes from this block, and nearly
+all of that is flicker noise. The first stage's input noise appears across
+the cell, where every microvolt moves IWE through Rct and the double layer.
+The noise bench prints the split by block, and lists the largest devices in
+its post log (benches/post/noise.py reads ngspice's noise totals). At tt,
+with the core from its schematic and the followers at W 10 L 10 (signoff sim
+of the noise bench on the work tree of 1375e45 with the new post script):
+
+=========================================  ==========  =========================
+Source                                     pA rms      Share of the noise power
+=========================================  ==========  =========================
+whole output, 1 Hz to 1 kHz                24.9        100%
+control amplifier                          22.8        84%
+  MNBL1, MNBR1 (top of the bottom mirror)  6.9 each    7.6% each
+  MNFWE, MNFREF (followers)                6.8 each    7.5% each
+  MPRE, MPSET, MPWE, MPREF (input pairs)   6.0 to 6.2  5.8 to 6.3% each
+  MNSWE, MNSREF (follower sinks)           5.7 each    5.3% each
+core (sense and copy, regulation amp)      9.0         13%
+Rct of the bench cell                      4.0         2.6%
+reference                                  1.2         0.2%
+=========================================  ==========  =========================
+
+The top units of the bottom mirror are the largest single sources. A longer
+or narrower mirror would lower their gm, but the mirror has only 0.15 V of
+headroom at ss_cold, so it was left. The followers cost only area, and their
+gates are bootstrapped by their sources, so they went from W 10 L 10 to
+W 20 L 20. Their share fell from 6.8 to 4.2 pA each, and the output noise
+from 24.9 to 23.7 pA at tt (signoff sim on the extracted core; 23.9 pA at
+ss_cold and 23.2 pA at ff_hot with the core from its schematic). The
+follower sinks were to follow at W 10 L 40, but the kit's nfet_01v8 model
+has no bin above L 20, and a stack of two was not drawn. The loop bench at
+ff_hot, 100 pF and 1 uA (the worst point of both loops) gave 56.0 degrees in
+the control loop and 57.1 in the regulation loop after the change, and the
+reading bench at ss_cold 2.56 mV on the step row, as before.
+
+The 20 pA stretch row stays open. The input pairs and the bottom mirror
+would have to grow together, and the pairs' gate capacitance sits on the
+follower outputs, whose pole near 4 Mrad/s is already close to the control
+loop's crossover at 100 pF.
 
 Limits
 ------
