@@ -237,7 +237,7 @@ unless it says otherwise, and its result is in the README's table of results.
      - minor
      - Output noise was 41.2 pA against the 20 pA stretch row, with no breakdown by device.
      - The noise bench prints the split by block (ctrl_pa, core_pa, bias_pa, cell_pa, bench_pa) and lists the
-       largest devices. The control amplifier's first stage carries about 84% of the noise power, nearly all
+       largest devices. The control amplifier's first stage carries about 82% of the noise power, nearly all
        of it flicker noise. The largest single devices, the top units of its bottom mirror, are held by
        0.15 V of headroom at ss_cold. The followers, next in size, went from W 10 L 10 to W 20 L 20, which
        moved the output noise from 24.9 to 23.7 pA at tt. The stretch row stays open (furlet_ctrl notes,
@@ -248,7 +248,8 @@ unless it says otherwise, and its result is in the README's table of results.
      - A relaxed 10 nF cell takes about 1.9 ms to recharge, and no row asks for it.
      - The model gives the recharge current (3.6 to 4.6 uA over the corners) and the wake-up time against
        Cdl, and the datasheet states both. At tt a relaxed 10 nF cell is settled about 1.5 ms after EN,
-       and cells above about 300 pF need more than 100 us, so a user must wait longer than READY there.
+       and a cell above about 200 pF is not settled at READY (an estimate from the model), so the host
+       must wait longer there.
      - model bench; make model-records (doc/notes/model.rst); datasheet
    * - R9
      - serious
@@ -346,9 +347,10 @@ unless it says otherwise, and its result is in the README's table of results.
      - With 21.8 pF on WE the regulation loop settles with a time constant of 20 to 28 us at 10 nA, so a
        step to 10 nA takes about 100 us to 2% and a wake-up to a 10 nA reading about 140 us (estimate).
        No row tests it.
-     - The reading and transfer benches hold their 10 nA steps 300 and 400 us. The datasheet will give
-       the settling time at 10 nA (listed in signoff/pending with the datasheet).
-     - reading, transfer
+     - The reading and transfer benches hold their 10 nA steps 300 and 400 us. The datasheet gives the
+       wake-up at 10 nA: 151 us to 2% at tt, with IOUT 27.7% low at READY, from a signoff sim of a copy of
+       the wakeup bench with 10 nA. No row holds it yet.
+     - reading, transfer; datasheet
    * - RC3
      - minor
      - The wakeup bench starts with WE near 0.9 V after its sleep, so the charge of the 21.8 pF on WE
@@ -409,8 +411,7 @@ unless it says otherwise, and its result is in the README's table of results.
        100 kohm, where the 0.33 V drop also takes the cascode's 0.15 V allowance.
      - The join is in the analog top's netlist (spice/furlet.spice), so any level above sees one WE, and
        doc/notes/furlet_core.rst gives the rule: the join sits between the core and the WE pin, well under
-       1 kohm from the MIM, never through a pad, switch or resistor. The datasheet repeats it once it is
-       written.
+       1 kohm from the MIM, never through a pad, switch or resistor. The datasheet repeats it.
      - lvs of signoff/furlet_core.toml (WE and WE_SENSE apart); every bench of signoff/furlet.toml runs
        through the join. A copy of the loop bench with a resistor between the core's WE and the join, run
        once through signoff sim on the extracted core (tt, 100 pF, 1 uA), gave a regulation margin of 56.6

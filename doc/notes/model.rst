@@ -183,9 +183,10 @@ Records
 -------
 
 ``make model-records`` runs the bench at tt and 0, 27 and 70 C (``signoff sim ... --at temp=0,27,70``)
-and writes the three tables below with model/records.py, into build/model_records. It was run once on
-the tree of commit 1375e45 with uncommitted work, through a private copy of signoff/furlet.toml with the
-model bench added; every run took its parameters from the extracted core. model/plot.py draws the same
+and writes the three tables below with model/records.py, into build/model_records. It was run on the
+tree of commit 1375e45 with uncommitted work, through a private copy of signoff/furlet.toml with the model
+bench added, and again with ``make model-records`` on commit 3e55917, which gave the same tables to the
+digits shown. Every run took its parameters from the extracted core. model/plot.py draws the same
 tables as doc/model_transfer.png, doc/model_wakeup.png and doc/model_noise.png.
 
 Transfer error from the model, IOUT/IWE - 1 in %, every eighth row of the 81-point table (40 points a
@@ -312,8 +313,10 @@ Wake-up against Cdl at tt and 27 C, with I_recharge of 4.28 uA (every fifth row 
      - 299
      - 1492
 
-Above about 300 pF the wake-up misses 100 us on the recharge alone, so a cell of that size needs a longer
-wait before READY is trusted.
+The model's wake-up passes 100 us at about 440 pF, between the 398 and 501 pF rows of the full table.
+The model leaves out the control amplifier's own start (see above), so the macro's own wake-up would pass
+100 us between about 250 and 320 pF, and READY at 89 us would find a cell above about 200 pF unsettled
+(an estimate from the model, not a run).
 
 IOUT noise density at 100 nA with 100 pF, tt and 27 C, in pA/rtHz (every fifth row of 31):
 
