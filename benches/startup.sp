@@ -48,7 +48,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata startup_wave.txt v(ramp) v(we_ramp) v(re_ramp) i(vwe_ramp) i(viout_ramp) v(en) i(vib_reg)
 
-
 * reference start on the EN step
 meas tran ib_final avg i(vib_reg) from=70u to=80u
 meas tran ib_off avg i(vib_reg) from=5u to=9.9u
