@@ -31,10 +31,10 @@ vout out 0 0.6
 viout iout out 0
 
 * At the default reltol, and still at 1e-4, the mapped flops race in the solver: a flop takes both clock
-* edges and the counter never reaches its compare values. At 1e-5 it counts right at all three corners.
+* edges and the counter never reaches its compare values. At 3e-5 it counts right at all three corners.
 * Most of the run is device evaluation in the sequencer's 88 counted clocks, so unchanged devices are
 * bypassed, KLU solves, and the longest step is 25 ns; the count and its timing are checked below.
-.option reltol=1e-5 bypass=1 klu
+.option reltol=3e-5 bypass=1 klu
 
 .control
 set num_threads=1

@@ -100,7 +100,8 @@ sequencer's RTL in d_cosim or its mapped netlist as transistors. Min and max are
 (1.80 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low), and
 typ is tt. Mismatch figures are the mean plus and minus 3 sigma of 30 fixed-seed samples at tt. Figures
 marked M come from the model, fitted by the model bench of run S at each corner. W is a ``signoff sim`` of
-a copy of the wakeup bench with 10 nA in place of 100 nA, at tt on the same tree.
+a copy of the wakeup bench with 10 nA in place of 100 nA, at tt on the same tree. P is a ``signoff sim`` of
+the supply bench at ff_hot with its reltol at 3e-5, the setting that followed run S (6.06 nA in run S).
 
 ==========================================  ==============================  =======  =======  =======  =====  ====
 Parameter                                   Conditions                      Min      Typ      Max      Unit   Run
@@ -133,7 +134,7 @@ Phase margin, regulation loop, worst        same grid                       57.1
 Reference start-up to 5%                    from all off                    4.00     4.94     6.78     us     S
 Cell potential after a supply ramp or dip   1 ms ramp, 10 us dip to 0.9 V            0.17     0.43     mV     S
 Supply current, reading                     100 nA, VDD plus VCCD                    5.02              uA     S
-Supply current, power-down                  VDD plus VCCD                                     6.06     nA     S
+Supply current, power-down                  VDD plus VCCD                                     6.13     nA     P
                                             (ff_hot only)
 Output noise, 1 Hz to 1 kHz                 100 nA, 100 pF, from .noise     23.2     23.7     24.0     pA     S
 Model against transistors                   copy error at 100 nA                      0.003    0.022    pp     S
@@ -177,8 +178,9 @@ smallest current.
 .. image:: datasheet_wakeup.png
 
 A wake-up at 100 nA after a 1 uA reading and a 1 ms sleep, with the 100 pF cell fully relaxed. The recharge
-starts at CE_EN, 25 us after EN, and carries the double layer a few millivolts past its set point. The
-excess bleeds through Rct, so IOUT settles within 2% well before READY at 89 us.
+starts at CE_EN, 25 us after EN, and carries the double layer 1.4 to 9.4 mV past its set point over the
+corners. The excess bleeds through Rct, and IOUT is within 2% 67 to 79 us after EN, 10 to 22 us before
+READY.
 
 .. image:: datasheet_margins.png
 

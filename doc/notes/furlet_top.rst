@@ -124,6 +124,14 @@ Sign-off ran past its time on the extracted core
    after 14 us and about 1.5 nA after 60 us at tt. A looser trtol (50) made
    the count run early (CE_EN at 30.98 and 26.2 us instead of 33.84 us), so
    it was not kept.
+   With the model, sequencer and flow benches added, the .ci/run of 9c1ddbb
+   took 29.8 minutes, because the supply bench starts only once the rows
+   before it are dispatched (11.2 minutes in) and then ran 15.6 minutes.
+   At reltol 3e-5 in place of 1e-5 it took 10.9 minutes at ff_hot against
+   13.5 (signoff sim, three runs side by side), with CE_EN at 23.78 us and
+   READY at 84.73 us at all three corners as before, 5.0183 against 5.0182
+   uA active at tt and 6.13 against 6.06 nA in power-down at ff_hot, so
+   3e-5 was kept. A 50 ns longest step saved nothing (13.4 minutes).
 
 Transfer sweep lost the cell near 0.6 uA
    A DC sweep of the Faradaic current, continued from the settled point at

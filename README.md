@@ -29,7 +29,8 @@ stretch row, missed. The schematic column is from the `.ci/run` of commit 6c0af1
 schematic, before the core was drawn. Since then the control amplifier's integrator went from six capacitor
 units (36 pF) to five (30 pF) and its level-shift followers from W 10 L 10 to W 20 L 20, and each run draws
 its own 30 mismatch samples from its own netlist. doc/datasheet.rst gives the same figures with their
-minimum, typical and maximum.
+minimum, typical and maximum. A `.ci/run` of commit 9c1ddbb on a fresh clone with an empty HOME wrote the
+same values.csv to the last digit, ended in exit 0 and took 29.8 minutes.
 
 | Row | Limit | Schematic, 6c0af1e | Extracted core, run S | Where (extracted) | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -51,7 +52,7 @@ minimum, typical and maximum.
 | restart_output (own row) | at most 3% | 0.0032% (ss_cold) | 0.0039% | ss_cold | startup | met |
 | collapse_recovery (own row) | at most 3 mV | 0.79 mV (ss_cold) | 0.94 mV | ss_cold | collapse | met |
 | active_current | at most 6 uA | 5.00 uA | 5.02 uA | tt | supply | met |
-| powerdown_current | at most 50 nA | 4.04 nA | 6.06 nA | ff_hot | supply | met |
+| powerdown_current | at most 50 nA | 4.04 nA | 6.13 nA (see below) | ff_hot | supply | met |
 | output_noise (stretch) | at most 20 pA | 25.2 pA (ss_cold) | 24.0 pA | ss_cold (least 23.2, ff_hot) | noise | **open** |
 | model_agreement | at most 0.5 pp | | 0.022 pp | ff_hot | model | met |
 | model_copy_ratio (own row) | at most 0.5% | | 0.021% | ff_hot | model | met |
@@ -62,7 +63,10 @@ minimum, typical and maximum.
 | flow_setup_fast, flow_hold_fast | slack 0 or more | | 9.80 ns, 0.26 ns | ff_100C_1v95, 5% derate | flow | met |
 
 The power-down figure of the first column was read 39 to 99 us after EN falls, and that of run S 40 to
-60 us after, where the supplies' tail has not quite ended. Run S's sequencer also has one more flop (the
+60 us after, where the supplies' tail has not quite ended. After run S the supply bench went from reltol
+1e-5 to 3e-5 to keep sign-off within its 30 minutes. Its `signoff sim` at that setting gave 6.13 nA at
+ff_hot (6.06 nA in run S) and 5.0183 uA at tt (5.0182 uA), with the same CE_EN and READY times, so the table
+gives 6.13 nA and 5.02 uA. Run S's sequencer also has one more flop (the
 S1 fix in the design review). The model bench's figures come from the model fitted to block runs of the
 same corner, and the model's records over current, temperature and Cdl are in doc/notes/model.rst. Sign-off
 notes that the mismatch, loop and noise benches reach their operating points through ngspice's transient
