@@ -44,18 +44,19 @@ def annotate(layout, top):
         top.shapes(note).insert(text)
 
 
-def render(gds, png, width):
+def render(gds, png, width, layers=LAYERS, label=annotate, text_size=2.5, margin=4.0):
+    """Draw gds with its labels added by label(layout, top), the note layer in black, into png."""
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    view.set_config("default-text-size", "2.5")
+    view.set_config("default-text-size", str(text_size))
     view.set_config("text-color", "#000000")
     index = view.load_layout(str(gds), True)
     layout = view.cellview(index).layout()
-    annotate(layout, layout.top_cell())
+    label(layout, layout.top_cell())
     view.clear_layers()
-    for (layer, datatype), (colour, dither) in LAYERS.items():
+    for (layer, datatype), (colour, dither) in layers.items():
         node = lay.LayerPropertiesNode()
         node.source = f"{layer}/{datatype}@1"
         node.fill_color = colour
@@ -70,7 +71,7 @@ def render(gds, png, width):
     view.insert_layer(view.end_layers(), node)
     view.max_hier()
     view.zoom_fit()
-    box = view.box().enlarged(4.0, 4.0)
+    box = view.box().enlarged(margin, margin)
     view.zoom_box(box)
     height = int(round(width * box.height() / box.width()))
     view.save_image(str(png), width, height)
