@@ -40,8 +40,7 @@ def read(path):
 def devices(parts):
     """Device totals: entries that are not a component ('.1overf', '_thermal' and the like) of another."""
     return {name: value for name, value in parts.items()
-            if not any(name.startswith(other) and name[len(other)] in "._" for other in parts if other != name
-                       and len(other) < len(name))}
+            if not any(name[:cut] in parts for cut, mark in enumerate(name) if mark in "._")}
 
 
 def block(device):
