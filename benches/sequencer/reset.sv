@@ -63,6 +63,14 @@ module sequencer_reset;
         en[index] = level;
     endtask
 
+    task automatic set_every_en(input logic level);
+        fork
+            set_en(0, level);
+            set_en(1, level);
+            set_en(2, level);
+        join
+    endtask
+
     task automatic pulse_rst_n(input int index);
         @(posedge CLK);
         #250;
@@ -86,11 +94,7 @@ module sequencer_reset;
         clocks(3);
 
         // a wake-up after each reset, and case 2 reset again with EN low once READY has stopped its counter
-        fork
-            set_en(0, 1'b1);
-            set_en(1, 1'b1);
-            set_en(2, 1'b1);
-        join
+        set_every_en(1'b1);
         clocks(95);
         set_en(2, 1'b0);
         clocks(2);
@@ -98,11 +102,7 @@ module sequencer_reset;
         clocks(2);
         set_en(2, 1'b1);
         clocks(100);
-        fork
-            set_en(0, 1'b0);
-            set_en(1, 1'b0);
-            set_en(2, 1'b0);
-        join
+        set_every_en(1'b0);
         clocks(4);
 
         // a case whose reset never came counts all three outputs as unknown
