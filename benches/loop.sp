@@ -2,7 +2,12 @@
 * in three copies of the macro: one for each loop and a reference copy that holds the control copy's WE input
 
 .include $ROOT/benches/cell.spice
-.param vdd=1.8 cdl=100p iwe=100n
+.param vdd=1.8 cdl=100p iwe=100n rcell=0
+
+* rcell above zero selects a resistor dummy cell in place of the Randles cell
+.param dummy={rcell > 0}
+.param cell_rs={dummy ? 1m : 1k} cell_cdl={dummy ? 1f : cdl} cell_rct={dummy ? rcell : 1meg}
+.param cell_e0={dummy ? 0 : 0.5} cell_vdl={dummy ? 0 : 0.5} cell_iwe={dummy ? 0.5 / rcell : iwe}
 
 vvdd vdd 0 {vdd}
 vref vref_src 0 1.0
@@ -18,41 +23,44 @@ ren_r en_src en_r 1k
 rref_f vref_src vref_f 10k
 rset_f vset_src vset_f 10k
 ren_f en_src en_f 1k
-vifar ifar 0 {iwe * 1e6}
+vifar ifar 0 {dummy ? 0 : iwe * 1e6}
 von on 0 1
 vout out 0 0.6
 
 * control loop: a series injection at the amplifier's RE input, a MOS gate, so the loop stays closed at DC,
 * and its WE input from the reference copy's WE: equal to its own at DC, and still in the AC run
 xbias_c vdd 0 en_c ibc_c ibr_c ibm_c furlet_bias
-xctrl_c vdd 0 en_c en_c re_in_c vset_c we_in_c vref_c ce_c ibc_c furlet_ctrl
+xctrl_c vdd 0 en_c en_c re_in_c vset_c we_in_c vref_c ce_c ibc_c we_c furlet_ctrl
 xcore_c vdd 0 en_c vref_c we_c we_c out ibr_c ibm_c furlet_core
 vwe_c we_c we_cell_c 0
-xcell_c ce_c re_c we_cell_c on ifar furlet_cell cdl={cdl} vdl=0.5
+xcell_c ce_c re_c we_cell_c on ifar furlet_cell cdl={cell_cdl} vdl={cell_vdl} rs={cell_rs} rct={cell_rct}
++ e0={cell_e0}
 vinject_c re_in_c re_c dc 0 ac 1
 ecopy_c we_in_c 0 we_f 0 1
 
 * regulation loop: a series injection at the core's WE_SENSE pin, the amplifier's gate
 xbias_r vdd 0 en_r ibc_r ibr_r ibm_r furlet_bias
-xctrl_r vdd 0 en_r en_r re_r vset_r we_r vref_r ce_r ibc_r furlet_ctrl
+xctrl_r vdd 0 en_r en_r re_r vset_r we_r vref_r ce_r ibc_r we_r furlet_ctrl
 xcore_r vdd 0 en_r vref_r we_r we_in_r out ibr_r ibm_r furlet_core
 vwe_r we_r we_cell_r 0
-xcell_r ce_r re_r we_cell_r on ifar furlet_cell cdl={cdl} vdl=0.5
+xcell_r ce_r re_r we_cell_r on ifar furlet_cell cdl={cell_cdl} vdl={cell_vdl} rs={cell_rs} rct={cell_rct}
++ e0={cell_e0}
 vinject_r we_in_r we_r dc 0 ac 1
 
 * reference copy: both loops closed and no injection, so its WE carries the operating point and no signal
 xbias_f vdd 0 en_f ibc_f ibr_f ibm_f furlet_bias
-xctrl_f vdd 0 en_f en_f re_f vset_f we_f vref_f ce_f ibc_f furlet_ctrl
+xctrl_f vdd 0 en_f en_f re_f vset_f we_f vref_f ce_f ibc_f we_f furlet_ctrl
 xcore_f vdd 0 en_f vref_f we_f we_f out ibr_f ibm_f furlet_core
 vwe_f we_f we_cell_f 0
-xcell_f ce_f re_f we_cell_f on ifar furlet_cell cdl={cdl} vdl=0.5
+xcell_f ce_f re_f we_cell_f on ifar furlet_cell cdl={cell_cdl} vdl={cell_vdl} rs={cell_rs} rct={cell_rct}
++ e0={cell_e0}
 
 * every cell at its set point
 .nodeset v(we_c)=1.0 v(re_c)=0.5 v(ce_c)=0.5 v(xcell_c.interface)=0.5
 .nodeset v(we_r)=1.0 v(re_r)=0.5 v(ce_r)=0.5 v(xcell_r.interface)=0.5
 .nodeset v(we_f)=1.0 v(re_f)=0.5 v(ce_f)=0.5 v(xcell_f.interface)=0.5
 
-.csparam iwe_set={iwe}
+.csparam iwe_set={cell_iwe}
 
 * the AC run keeps its operating point (keepopinfo), which the bench checks before it uses the AC data
 .option keepopinfo

@@ -18,7 +18,7 @@ xbias vdd 0 en ib_ctrl_pin ib_reg_pin ib_mir_pin furlet_bias
 vib_ctrl ib_ctrl ib_ctrl_pin 0
 vib_reg ib_reg ib_reg_pin 0
 vib_mir ib_mir ib_mir_pin 0
-xctrl vdd 0 en en re vset we vref ce ib_ctrl furlet_ctrl
+xctrl vdd 0 en en re vset we vref ce ib_ctrl we furlet_ctrl
 xcore vdd 0 en vref we we iout ib_reg ib_mir furlet_core
 xcell ce re we en_cell ifar furlet_cell cdl=100p
 von en_cell 0 pwl(0 0 10u 0 10.005u 1)

@@ -1,9 +1,9 @@
-* wakeup: a 1 uA reading, a sleep that relaxes the 100 pF cell, then the timed wake-up at 100 nA
+* wakeup: a 1 uA reading, a sleep that relaxes the 100 pF cell, then the timed wake-up at iwake
 
 .include $ROOT/spice/furlet.spice
 .include $ROOT/benches/cell.spice
 .include $ROOT/benches/sequencer_cosim.spice
-.param vdd=1.8 vccd=1.8
+.param vdd=1.8 vccd=1.8 iwake=100n
 
 vvdd vdd 0 {vdd}
 vvccd vccd 0 {vccd}
@@ -27,9 +27,9 @@ xcell ce re we on ifar furlet_cell cdl=100p
 vout out 0 0.6
 viout iout out 0
 
-* the cell follows the request; 1 uA for the first reading, 100 nA after the sleep
+* the cell follows the request; 1 uA for the first reading, iwake after the sleep
 von on 0 pwl(0 0 5.53u 0 5.54u 1 205.53u 1 205.54u 0 1205.53u 0 1205.54u 1)
-vifar ifar 0 pwl(0 0 5.53u 0 5.54u 1 205.53u 1 205.54u 0 1205.53u 0 1205.54u 0.1)
+vifar ifar 0 pwl(0 0 5.53u 0 5.54u 1 205.53u 1 205.54u 0 1205.53u 0 1205.54u {iwake * 1e6})
 
 .csparam vccd_level={vccd}
 

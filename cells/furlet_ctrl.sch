@@ -1031,11 +1031,9 @@ N 2780 460 2820 460 {}
 N 2780 490 2820 490 {}
 N 2820 430 2820 900 {}
 T {integrator C, 5 x nfet W 40 L 20 from vc to VSS, 30 pF.
-A plain capacitor in series with R at the first stage's
-output, closed around no stage: the double layer compensates
-the loop. vc sits at 0.8 to 0.95 V, so the channel is inverted.
-R C is about 97 us at tt; an IWE step leaves a dI/Gm tail that
-decays with R C (36 pF left 1.6 mV 200 us after 1 uA, ss_cold)} 2860 460 0 0 0.2 0.2 {}
+vc sits at 0.8 to 0.95 V, so the channel is inverted.
+R C is about 97 us at tt. An IWE step leaves a dI/Gm tail
+that decays with R C} 2860 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3100 -800 0 0 {name=MPVR
 W=1
 L=8
@@ -1860,3 +1858,30 @@ N 2360 -570 2420 -570 {}
 C {lab_pin.sym} 1880 -570 0 1 {name=l125 lab=tl}
 C {lab_pin.sym} 2360 -570 0 0 {name=l126 lab=tr}
 C {lab_pin.sym} 2120 -230 0 1 {name=l127 lab=tailw}
+N 4800 300 5000 300 {}
+N 5000 300 5000 330 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 360 0 0 {name=CC[27:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 5000 390 5000 410 {}
+N 5000 410 5000 430 {}
+N 5000 410 5080 410 {}
+C {lab_pin.sym} 5000 410 0 0 {name=l200 lab=cz}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5000 460 0 0 {name=RCZ
+L=4
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+N 4980 460 4940 460 {}
+C {lab_pin.sym} 4940 460 0 0 {name=l201 lab=VSS}
+N 5000 490 5000 540 {}
+C {iopin.sym} 5000 540 1 0 {name=p11 lab=WE_COMP}
+C {capa.sym} 5080 440 0 0 {name=C9
+m=1
+value=0.4p}
+C {lab_pin.sym} 5080 470 0 1 {name=l203 lab=VSS}
+T {compensation branch from CE to WE:
+28 MIM units W 30 L 30, 51 pF, and RCZ
+5 kohm. With a resistor cell the CE current
+still meets CC, so the crossover stays near
+Gm/CC. RCZ puts a zero near 4 Mrad/s and
+holds the loop gain at Gm RCZ = 0.6 above it.
+C9 estimates the bottom plate's wiring} 5100 300 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -120 -120 120 -120 {}
-L 4 -120 120 120 120 {}
-L 4 -120 -120 -120 120 {}
-L 4 120 -120 120 120 {}
+L 4 -120 140 120 140 {}
+L 4 -120 -120 -120 140 {}
+L 4 120 -120 120 140 {}
 B 5 -142.5 -82.5 -137.5 -77.5 {name=VDD dir=inout pinnumber=1}
 L 4 -140 -80 -120 -80 {}
 T {VDD} -115 -86 0 0 0.2 0.2 {}
@@ -41,5 +41,8 @@ T {OUT} 115 74 0 1 0.2 0.2 {}
 B 5 -142.5 77.5 -137.5 82.5 {name=IB dir=inout pinnumber=10}
 L 4 -140 80 -120 80 {}
 T {IB} -115 74 0 0 0.2 0.2 {}
+B 5 137.5 117.5 142.5 122.5 {name=WE_COMP dir=inout pinnumber=11}
+L 4 140 120 120 120 {}
+T {WE_COMP} 115 104 0 1 0.2 0.2 {}
 T {@symname} -60 -150 0 0 0.25 0.25 {}
-T {@name} -60 125 0 0 0.2 0.2 {}
+T {@name} -60 145 0 0 0.2 0.2 {}

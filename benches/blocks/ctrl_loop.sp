@@ -16,7 +16,7 @@ ibias ib 0 100n
 * Amplifier with both sensing inputs broken. RE is fed through a series injection, so the transient
 * that finds the operating point sees the loop closed, and the WE input is held at the operating
 * point of WE that the stand-in sets.
-xctrl vdd 0 en ce_en re_in vset we_in vref ce ib furlet_ctrl
+xctrl vdd 0 en ce_en re_in vset we_in vref ce ib we furlet_ctrl
 vinject re_in re dc 0 ac 1
 vwe_in we_in 0 {1 - iwe / (kp * gm_sense)}
 

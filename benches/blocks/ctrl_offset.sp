@@ -13,7 +13,7 @@ vset vset 0 0.5
 vref vref 0 1.0
 ibias ib 0 100n
 
-xctrl vdd 0 en ce_en re vset we vref ce ib furlet_ctrl
+xctrl vdd 0 en ce_en re vset we vref ce ib we furlet_ctrl
 
 xcell ce re we on ifar furlet_cell cdl={cdl}
 von on 0 1

@@ -14,7 +14,7 @@ vset vset 0 0.5
 vref vref 0 1.0
 ibias ib 0 pwl(0 0 {ten} 0 {ten+1u} 100n)
 
-xctrl vdd 0 en ce_en re vset we vref ce ib furlet_ctrl
+xctrl vdd 0 en ce_en re vset we vref ce ib we furlet_ctrl
 
 * bench cell: 100 nA, then 1 uA, 10 nA and 300 nA
 xcell ce re we on ifar furlet_cell cdl={cdl}

@@ -13,7 +13,7 @@ vref vref 0 1.0
 vout out 0 {vce}
 ibias ib 0 {ib_level}
 
-xctrl vdd 0 en ce_en re vset we vref out ib furlet_ctrl
+xctrl vdd 0 en ce_en re vset we vref out ib we furlet_ctrl
 
 .control
 set num_threads=1
