@@ -54,7 +54,11 @@ def fit(corner, temp, extracted, runs):
     core, core_log = runs["core_fit"]
     limits, _ = runs["core_limits"]
     macro, macro_log = runs["macro"]
+    _, ctrl_log = runs["ctrl_limits"]
     read_figures(core_log, ["core_iwe_na", "core_we_v"])
+    ctrl = read_figures(ctrl_log, ["ctrl_sink_ua", "ctrl_branch_pf", "ctrl_branch_kohm"])
+    if min(ctrl.values()) <= 0:
+        raise MeasureError("the control amplifier's sink or branch is not positive")
 
     # leakage in power-down against temperature
     leak = read_table(limits / "core_leak.txt", ["temp-sweep", "we_leak", "out_low_leak", "out_high_leak"])
@@ -101,6 +105,7 @@ def fit(corner, temp, extracted, runs):
         leak_temp=leak["temp-sweep"], leak_we=leak["we_leak"],
         leak_out=np.vstack([leak["out_low_leak"], leak["out_high_leak"]]),
         recharge=float(np.interp(model.RECHARGE_LEVEL, recharge["v-sweep"], recharge["source"])),
+        sink=1e-6 * ctrl["ctrl_sink_ua"], branch_c=1e-12 * ctrl["ctrl_branch_pf"], branch_r=1e3 * ctrl["ctrl_branch_kohm"],
         regulation_hz=corner_frequency(core_ac["frequency"], core_ac["gain"]),
         settle_cdl=np.array(list(SETTLE_CDL.values())), settle_hz=np.array(settle_hz),
         noise_frequency=core_noise["frequency"], core_noise=core_noise["onoise_spectrum"] * 1e-9,
@@ -133,7 +138,9 @@ def figures(parameters, measured, macro_folder):
     conductance_100n = float(model.along(parameters, parameters.conductance, CHECK_CURRENT))
     leak_we, leak_out = model.leakage(parameters, 70, pins[0])
     noise = model.output_noise(parameters)
-    through_cell = parameters.cell_noise * np.abs(model.cell_admittance(parameters.noise_frequency, 100e-12))
+    admittance = (model.cell_admittance(parameters.noise_frequency, 100e-12)
+                  + model.branch_admittance(parameters, parameters.noise_frequency))
+    through_cell = parameters.cell_noise * np.abs(admittance)
     white, flicker_corner = white_and_flicker(parameters.noise_frequency, parameters.core_noise)
     out_noise = read_table(macro_folder / "macro_out_noise.txt", ["frequency", "onoise_spectrum"])
     return {
@@ -148,8 +155,12 @@ def figures(parameters, measured, macro_folder):
         "cell_offset_mv": parameters.offset_systematic,
         "cell_offset_3sigma_mv": 3 * model.offset_sigma(parameters),
         "recharge_ua": 1e6 * parameters.recharge,
+        "sink_ua": 1e6 * parameters.sink,
+        "branch_pf": 1e12 * parameters.branch_c,
         "regulation_khz": 1e-3 * parameters.regulation_hz,
         "wakeup_100p_us": 1e6 * float(model.wakeup_time(parameters, 100e-12)),
+        "wakeup_100p_10n_us": 1e6 * float(model.wakeup_time(parameters, 100e-12, 10e-9)),
+        "wakeup_100p_1u_us": 1e6 * float(model.wakeup_time(parameters, 100e-12, 1e-6)),
         "wakeup_10n_us": 1e6 * float(model.wakeup_time(parameters, 10e-9)),
         "noise_pa_rms": 1e12 * rms(parameters.noise_frequency, noise),
         "noise_core_pa_rms": 1e12 * rms(parameters.noise_frequency, parameters.core_noise),
@@ -172,7 +183,7 @@ def main():
         return 2
     try:
         extracted = core_is_extracted(Path(netlist).read_text())
-        runs = {name: run_deck(name, folder, header, netlist) for name in ("core_fit", "core_limits", "macro")}
+        runs = {name: run_deck(name, folder, header, netlist) for name in ("core_fit", "core_limits", "ctrl_limits", "macro")}
         parameters = fit(corner, temp, extracted, runs)
         results = figures(parameters, transistors(runs["macro"][1]), runs["macro"][0])
     except (MeasureError, OSError) as error:

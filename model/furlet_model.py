@@ -20,6 +20,7 @@ CELL_RCT = 1e6                 # ohm, charge-transfer resistance
 # wake-up
 CE_EN_DELAY = 25e-6            # s, EN to CE_EN at DELAY = 2 with CLK at 1 MHz (sequencer RTL)
 SETTLE_BAND = 0.02             # IOUT within 2% of its settled value, as the wake-up rows read it
+WAKE_CURRENT = 100e-9          # A, IWE of the timed wake-up in the wakeup bench
 
 # kit matching coefficients, mV um, for the threshold sigma of one device A / sqrt(W L)
 MATCHING = {"pfet_01v8": 5.86, "nfet_01v8": 3.36}
@@ -60,6 +61,9 @@ class Parameters:
     leak_we: np.ndarray              # A, sourced out of WE in power-down at 1.0 V (core_limits.sp)
     leak_out: np.ndarray             # A, rows: out of IOUT in power-down at the two ends of PIN_RANGE (core_limits.sp)
     recharge: float                  # A, the sense array's current into WE at RECHARGE_LEVEL (core_limits.sp)
+    sink: float                      # A, the control amplifier's net CE sink with a relaxed cell (ctrl_limits.sp)
+    branch_c: float                  # F, the compensation branch from CE to WE (ctrl_limits.sp)
+    branch_r: float                  # ohm, its series resistance (ctrl_limits.sp)
     regulation_hz: float             # Hz, 3 dB corner of the core's IOUT/IWE at 100 nA (core_fit.sp)
     settle_cdl: np.ndarray           # F, cells of the macro's AC runs (macro.sp)
     settle_hz: np.ndarray            # Hz, 3 dB corner of IOUT/IFAR at each (macro.sp)
@@ -134,9 +138,13 @@ def offset_sigma(parameters):
     return sum_of_squares(MATCHING[kind] / math.sqrt(area) * referral[name] for name, kind, area in OFFSET_DEVICES)
 
 
-def recharge_time(parameters, cdl):
-    """The relaxed double layer charged back to the cell potential by the sense array's largest current."""
-    return np.asarray(cdl) * CELL_POTENTIAL / parameters.recharge
+def recharge_time(parameters, cdl, current=WAKE_CURRENT):
+    """The relaxed double layer and branch charged back to the cell potential. The CE sink, or the sense
+    array if that is smaller, carries the charge, less the Faradaic current that runs alongside."""
+    charging = min(parameters.recharge, parameters.sink) - current
+    if charging <= 0:
+        raise ValueError(f"no recharge current left at {current:g} A")
+    return (np.asarray(cdl) + parameters.branch_c) * CELL_POTENTIAL / charging
 
 
 def settle_time(parameters, cdl):
@@ -145,9 +153,9 @@ def settle_time(parameters, cdl):
     return math.log(1 / SETTLE_BAND) / (2 * math.pi * corner)
 
 
-def wakeup_time(parameters, cdl):
+def wakeup_time(parameters, cdl, current=WAKE_CURRENT):
     """EN to IOUT within SETTLE_BAND: the bias wait, the recharge, then the loops."""
-    return CE_EN_DELAY + recharge_time(parameters, cdl) + settle_time(parameters, cdl)
+    return CE_EN_DELAY + recharge_time(parameters, cdl, current) + settle_time(parameters, cdl)
 
 
 def cell_admittance(frequency, cdl):
@@ -156,10 +164,18 @@ def cell_admittance(frequency, cdl):
     return 1 / (CELL_RS + layer)
 
 
+def branch_admittance(parameters, frequency):
+    """CE to WE admittance of the control amplifier's compensation branch, S."""
+    capacitor = 2j * math.pi * np.asarray(frequency) * parameters.branch_c
+    return capacitor / (1 + parameters.branch_r * capacitor)
+
+
 def output_noise(parameters, frequency=None, cdl=100e-12):
-    """IOUT noise density, A/rtHz: the core's own, plus the cell-potential noise driven through the cell."""
+    """IOUT noise density, A/rtHz: the core's own, plus the cell-potential noise driven through the cell
+    and the branch beside it."""
     frequency = parameters.noise_frequency if frequency is None else np.asarray(frequency)
     core = np.interp(np.log(frequency), np.log(parameters.noise_frequency), np.log(parameters.core_noise))
     cell = np.interp(np.log(frequency), np.log(parameters.noise_frequency), np.log(parameters.cell_noise))
-    through_cell = np.exp(cell) * np.abs(cell_admittance(frequency, cdl))
+    admittance = cell_admittance(frequency, cdl) + branch_admittance(parameters, frequency)
+    through_cell = np.exp(cell) * np.abs(admittance)
     return np.sqrt(np.exp(core) ** 2 + through_cell ** 2)

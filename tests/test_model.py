@@ -17,7 +17,8 @@ from measure import (MeasureError, copy_ratio, corner_frequency, output_conducta
 CASES = ROOT / "tests" / "cases"
 
 
-def flat_parameters(ratio=1.0, conductance=0.0, we_level=1.0, leak_we=0.0, leak_out=(0.0, 0.0), gm=None):
+def flat_parameters(ratio=1.0, conductance=0.0, we_level=1.0, leak_we=0.0, leak_out=(0.0, 0.0), gm=None,
+                    sink=5.1e-6, branch_c=0.0, branch_r=5e3):
     """Parameters that hold the same values at every current and temperature."""
     current = np.logspace(-8, -6, 5)
     frequency = np.logspace(0, 3, 31)
@@ -27,7 +28,7 @@ def flat_parameters(ratio=1.0, conductance=0.0, we_level=1.0, leak_we=0.0, leak_
         we_level=np.full(5, we_level),
         leak_temp=np.array([0.0, 70.0]), leak_we=np.full(2, leak_we),
         leak_out=np.array([[leak_out[0]] * 2, [leak_out[1]] * 2]),
-        recharge=5e-6, regulation_hz=50e3,
+        recharge=5e-6, sink=sink, branch_c=branch_c, branch_r=branch_r, regulation_hz=50e3,
         settle_cdl=np.array([100e-12, 10e-9]), settle_hz=np.array([10e3, 100.0]),
         noise_frequency=frequency, core_noise=np.full(31, 1e-12), cell_noise=np.full(31, 1e-6),
         gm=gm or {name: 2e-6 for name in model.GM_DEVICES}, offset_systematic=0.2)
@@ -198,12 +199,40 @@ def test_offset_sigma_scales_with_the_re_pair():
 
 def test_wakeup_parts():
     parameters = flat_parameters()
-    # 100 pF x 0.5 V at 5 uA
-    assert model.recharge_time(parameters, 100e-12) == pytest.approx(10e-6)
+    # 100 pF x 0.5 V at 5 uA, less the 100 nA reading
+    assert model.recharge_time(parameters, 100e-12) == pytest.approx(50e-12 / 4.9e-6)
     assert model.settle_time(parameters, 100e-12) == pytest.approx(math.log(50) / (2 * math.pi * 10e3))
     assert model.settle_time(parameters, 1e-9) == pytest.approx(math.log(50) / (2 * math.pi * 1e3))
     assert model.wakeup_time(parameters, 100e-12) == pytest.approx(
-        25e-6 + 10e-6 + math.log(50) / (2 * math.pi * 10e3))
+        25e-6 + 50e-12 / 4.9e-6 + math.log(50) / (2 * math.pi * 10e3))
+
+
+def test_recharge_takes_the_smaller_limit_in_either_order_and_the_branch():
+    # the CE sink below the sense array's 5 uA, then above it; 1 uA of reading runs alongside
+    assert model.recharge_time(flat_parameters(sink=3e-6), 100e-12, 1e-6) == pytest.approx(50e-12 / 2e-6)
+    assert model.recharge_time(flat_parameters(sink=7e-6), 100e-12, 1e-6) == pytest.approx(50e-12 / 4e-6)
+    # 50 pF of branch adds half again to a 100 pF cell
+    assert model.recharge_time(flat_parameters(branch_c=50e-12), 100e-12, 0.0) == pytest.approx(75e-12 / 5e-6)
+
+
+def test_recharge_with_no_current_left_fails():
+    with pytest.raises(ValueError):
+        model.recharge_time(flat_parameters(sink=1e-6), 100e-12, 1e-6)
+
+
+def test_branch_admittance_known_answers():
+    parameters = flat_parameters(branch_c=50e-12, branch_r=5e3)
+    # 50 pF is 3.18 Mohm at 1 kHz, and the branch is flat at 5 kohm far above its zero
+    assert abs(model.branch_admittance(parameters, 1e3)) == pytest.approx(2 * math.pi * 1e3 * 50e-12, rel=1e-5)
+    assert abs(model.branch_admittance(parameters, 1e10)) == pytest.approx(1 / 5e3, rel=1e-3)
+
+
+def test_noise_adds_the_branch_beside_the_cell():
+    parameters = flat_parameters(branch_c=50e-12)
+    frequency = np.array([1000.0])
+    admittance = model.cell_admittance(frequency, 100e-12) + model.branch_admittance(parameters, frequency)
+    assert model.output_noise(parameters, frequency) == pytest.approx(np.sqrt(1e-24 + (1e-6 * np.abs(admittance)) ** 2))
+    assert model.output_noise(parameters, frequency) > model.output_noise(flat_parameters(), frequency)
 
 
 def test_noise_adds_the_cell_path():
@@ -253,15 +282,25 @@ def test_transistor_errors_from_the_log():
 
 
 def test_fit_with_missing_outputs_fails(tmp_path):
-    for name in ("core_fit", "core_limits", "macro"):
+    for name in ("core_fit", "core_limits", "ctrl_limits", "macro"):
         (tmp_path / name).mkdir()
-    log = "core_iwe_na = 100\ncore_we_v = 1.0\n"
-    runs = {name: (tmp_path / name, log) for name in ("core_fit", "core_limits", "macro")}
+    log = "core_iwe_na = 100\ncore_we_v = 1.0\nctrl_sink_ua = 3.3\nctrl_branch_pf = 51\nctrl_branch_kohm = 5\n"
+    runs = {name: (tmp_path / name, log) for name in ("core_fit", "core_limits", "ctrl_limits", "macro")}
     with pytest.raises(MeasureError, match="core_leak.txt: not written"):
         bench.fit("tt", 27.0, True, runs)
 
 
+def test_fit_without_the_branch_fails(tmp_path):
+    for name in ("core_fit", "core_limits", "ctrl_limits", "macro"):
+        (tmp_path / name).mkdir()
+    log = "core_iwe_na = 100\ncore_we_v = 1.0\nctrl_sink_ua = 3.3\nctrl_branch_pf = 0\nctrl_branch_kohm = 5\n"
+    runs = {name: (tmp_path / name, log) for name in ("core_fit", "core_limits", "ctrl_limits", "macro")}
+    with pytest.raises(MeasureError, match="not positive"):
+        bench.fit("tt", 27.0, True, runs)
+
+
 def test_fit_with_a_failed_deck_fails(tmp_path):
-    runs = {name: (tmp_path, "Error: no such vector onoise_spectrum\n") for name in ("core_fit", "core_limits", "macro")}
+    runs = {name: (tmp_path, "Error: no such vector onoise_spectrum\n")
+            for name in ("core_fit", "core_limits", "ctrl_limits", "macro")}
     with pytest.raises(MeasureError, match="no such vector"):
         bench.fit("tt", 27.0, True, runs)

@@ -1,0 +1,45 @@
+* model: the control amplifier's largest CE sink with the cell short of its set point, and its compensation branch
+
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+vdd vdd 0 {vdd}
+vref vref_src 0 1.0
+rref vref_src vref 10k
+vset vset_src 0 0.5
+rset vset_src vset 10k
+
+* enabled, a relaxed cell: RE at WE, so the first stage is driven to its limit and CE is held at 0.5 V
+ven en_src 0 {vdd}
+ren en_src en 1k
+xbias vdd 0 en ib_ctrl ib_reg ib_mir furlet_bias
+rreg ib_reg vdd 1meg
+rmir ib_mir vdd 1meg
+xsink vdd 0 en en re vset we vref ce ib_ctrl we furlet_ctrl
+vwe we 0 1.0
+vre re 0 1.0
+vce ce 0 0.5
+
+* powered down: the branch alone between OUT and WE_COMP
+xoff vdd 0 0 0 re_off vset we_off vref ce_off ib_off we_comp furlet_ctrl
+rreoff re_off 0 1k
+vweoff we_off 0 1.0
+vceoff ce_off 0 dc 0.5 ac 1
+vcomp we_comp 0 1.0
+
+.control
+set num_threads=1
+save i(vce) i(vcomp)
+op
+let sink_ua = -1e6 * i(vce)
+echo "ctrl_sink_ua = $&sink_ua"
+
+* branch admittance: C from 1 kHz, its series resistance from 100 MHz
+ac lin 1 1k 1k
+let branch_pf = 1e12 * imag(i(vcomp)) / (2 * pi * 1k)
+echo "ctrl_branch_pf = $&branch_pf"
+ac lin 1 100meg 100meg
+let branch_kohm = 1e-3 * real(1 / i(vcomp))
+echo "ctrl_branch_kohm = $&branch_kohm"
+.endc
+.end
