@@ -29,9 +29,11 @@ viout iout out 0
 von on 0 pwl(0 0 5.53u 0 5.54u 1)
 vifar ifar 0 pwl(0 0 5.53u 0 5.54u 0.1)
 
-* every cell node and pin at the same level, 0 V or VDD, with the double layer discharged
+* every cell node and pin at the same level, 0 V or VDD, with the double layer and the control
+* amplifier's CE to WE branch discharged
 .ic v(we)={start * vdd} v(we_pin)={start * vdd} v(re)={start * vdd} v(ce)={start * vdd}
 + v(xcell.interface)={start * vdd} v(xcell.solution)={start * vdd} v(xcell.layer)={start * vdd}
++ v(xdut.xctrl.cz)={start * vdd}
 
 .csparam vccd_level={vccd}
 

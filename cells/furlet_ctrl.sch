@@ -1054,7 +1054,7 @@ C {lab_pin.sym} 3040 -800 0 0 {name=l52 lab=IB}
 N 3120 -800 3160 -800 {}
 C {lab_pin.sym} 3160 -800 0 1 {name=l53 lab=VDD}
 N 3120 -770 3120 -630 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 -600 0 0 {name=MNFR
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3100 -600 0 0 {name=MNFR
 W=1
 L=1
 nf=1
@@ -1065,7 +1065,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 N 3080 -600 3080 -660 {}
@@ -1158,7 +1158,7 @@ C {lab_pin.sym} 3380 -800 0 0 {name=l63 lab=CE_EN}
 N 3420 -800 3460 -800 {}
 C {lab_pin.sym} 3460 -800 0 1 {name=l64 lab=VDD}
 N 3420 -770 3420 -630 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 -600 0 0 {name=MNF[9:0]
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 -600 0 0 {name=MNF[9:0]
 W=1
 L=1
 nf=1
@@ -1169,7 +1169,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 N 3360 -700 3360 -600 {}
@@ -1179,8 +1179,10 @@ C {lab_pin.sym} 3460 -600 0 1 {name=l65 lab=VSS}
 N 3420 -570 3420 400 {}
 T {precharge follower, 10 units of MNFR.
 Its drain is cut while CE_EN is high,
-and g is pulled to VSS in power-down} 3480 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 500 0 0 {name=MNPD[19:0]
+and g is pulled to VSS in power-down.
+Both are lvt, so that g stays low enough
+for MPVR to keep its 50 nA at 1.62 V} 3480 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 500 0 0 {name=MNPD[69:0]
 W=0.5
 L=4
 nf=1
@@ -1218,12 +1220,12 @@ N 3420 600 3460 600 {}
 C {lab_pin.sym} 3460 600 0 1 {name=l69 lab=VSS}
 N 3420 630 3420 900 {}
 T {While CE_EN is low the follower holds
-vc at vr against a 1 uA pull-down, so
-each wake-up starts from the same vc.
-The pull-down runs the follower at twice
-the density of MNFR, which puts vc about
-20 mV under vr and leaves room for the
-windup of a recharge} 3480 440 0 0 0.2 0.2 {}
+vc against a 3.5 uA pull-down, so each
+wake-up starts from the same vc. 70 units
+run the follower at seven times the density
+of MNFR, so vc starts far enough under vr
+that the windup of a recharge of the cell
+and CC ends near the settled level} 3480 440 0 0 0.2 0.2 {}
 N 3760 0 3760 200 {}
 N 3760 200 3780 200 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3800 200 0 0 {name=MTX
