@@ -18,6 +18,7 @@ Block diagram
                  ^           +----------------------------------'   (cascodes share VCASP)
               WE_SENSE        furlet_reg + furlet_mirror = furlet_core, drawn in Magic
      RE VSET WE VREF --[furlet_ctrl: two input pairs, integrator, class-A current drive]-- CE
+                        (51 pF + 5 kohm from CE to WE inside furlet_ctrl)
      [furlet_bias] beta multiplier --> IB_CTRL, IB_REG, IB_MIR (about 100 nA each)
      CLK RST_N EN DELAY[2:0] --[furlet_seq]--> BIAS_EN, CE_EN, READY
 
@@ -25,12 +26,22 @@ The regulation amplifier (furlet_reg) holds WE near VREF through the PMOS sense 
 of the same size and with its own cascode on the same bias, mirrors the sense current into IOUT. The control
 amplifier (furlet_ctrl) senses both electrodes and compares V(WE) - V(RE) with VREF - VSET. Its first stage
 feeds an integrator (a series resistor and capacitor to ground), and its class-A output stage sinks the cell
-current from CE as a high-impedance current drive. Because no capacitor closes around CE, the cell's
-double-layer capacitance sets the control loop's crossover. The specification names a two-stage
-Miller-compensated amplifier here. That form was built first and gave 24.8 degrees at 10 nA and 10 nF,
-because a voltage-driven CE forms a divider with the softly held WE (design review, R1). The beta-multiplier reference
-(furlet_bias) starts by itself whenever its current is low and sinks the three bias currents. The sequencer
-(furlet_seq, sky130_fd_sc_hd cells on VCCD) orders the wake-up.
+current from CE as a high-impedance current drive. A compensation branch inside the block, 51 pF of MIM
+capacitor in series with 5 kohm from CE to WE, sits across the cell. The CE current therefore always meets
+at least 51 pF, and the control loop crosses over near Gm/(Cdl + 51 pF) with a resistor dummy cell as well
+as with the specification's Randles cell.
+
+The control amplifier is not Miller-compensated in the form that the specification names. A two-stage
+amplifier with a Miller capacitor drives CE as a voltage, and was built first. It gave 24.8 degrees at
+10 nA and 10 nF, because a voltage-driven CE forms a divider with the softly held WE, whose impedance is
+about 1 Mohm at 10 nA (design review, R1). Driving CE as a current removed the divider and gave 56.0
+degrees or more over the Randles grid, but left the double layer as the loop's only compensation, so a
+resistor dummy cell made the loop oscillate (design review, T1). The branch from CE to WE now compensates
+it. It is a capacitor from the class-A output to the amplifier's WE input, closed through the pins, and
+not a Miller capacitor around an internal stage.
+
+The beta-multiplier reference (furlet_bias) starts by itself whenever its current is low and sinks the
+three bias currents. The sequencer (furlet_seq, sky130_fd_sc_hd cells on VCCD) orders the wake-up.
 
 Pins
 ----
@@ -94,14 +105,12 @@ the port gate hold with 446 ns of setup and 25 ns of hold margin. DELAY must be 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one ``make signoff`` of commit 3e55917 (run S), in which the core is its
-extracted netlist and the reference, the control amplifier and the sequencer are their schematics, with the
-sequencer's RTL in d_cosim or its mapped netlist as transistors. Min and max are over the corners tt
-(1.80 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low), and
+Every figure below comes from the ``.ci/run`` of commit 6ecdf90 on a fresh clone (run C), in which the core
+is its extracted netlist and the reference, the control amplifier and the sequencer are their schematics,
+with the sequencer's RTL in d_cosim or its mapped netlist as transistors. Min and max are over the corners
+tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low), and
 typ is tt. Mismatch figures are the mean plus and minus 3 sigma of 30 fixed-seed samples at tt. Figures
-marked M come from the model, fitted by the model bench of run S at each corner. W is a ``signoff sim`` of
-a copy of the wakeup bench with 10 nA in place of 100 nA, at tt on the same tree. P is a ``signoff sim`` of
-the supply bench at ff_hot with its reltol at 3e-5, the setting that followed run S (6.06 nA in run S).
+marked M come from the model, fitted by the model bench of run C at each corner.
 
 ==========================================  ==============================  =======  =======  =======  =====  ====
 Parameter                                   Conditions                      Min      Typ      Max      Unit   Run
@@ -110,43 +119,50 @@ Supply, VDD and VCCD                                                        1.62
 Temperature                                                                 0        27       70       C
 WE current, oxidising                                                       0.01              1        uA
 IOUT pin voltage                                                            0.3               0.9      V
-Copy error, abs(IOUT/IWE - 1)               10 nA to 1 uA, IOUT 0.3 to                0.027    0.127    %      S
+Copy error, abs(IOUT/IWE - 1)               10 nA to 1 uA, IOUT 0.3 to                0.389    0.389    %      C
                                             0.9 V, mismatch excluded
-Copy error from 30 nA                       30 nA to 1 uA, same                       0.011    0.127    %      S
-Reading error, whole macro                  Faradaic steps of 100 nA,                 0.005    0.081    %      S
+Copy error from 30 nA                       30 nA to 1 uA, same                       0.389    0.389    %      C
+Reading error, whole macro                  Faradaic steps of 100 nA,                 1.77     2.62     %      C
                                             1 uA, 10 nA and 300 nA
-Gain error at 100 nA, 3 sigma               untrimmed                       -1.54              +1.61    %      S
-Cell-potential error, 3 sigma               100 nA, untrimmed               -3.88              +3.42    mV     S
-Cell-potential error after a step           end of each Faradaic step                 2.05     2.56     mV     S
-Cell-potential offset, model                100 nA, 3 sigma                 5.63     5.86     5.96     mV     M
-Wake-up, EN to IOUT within 2%               100 nA, relaxed 100 pF cell,    66.9     73.9     79.4     us     S
+Gain error at 100 nA, 3 sigma               untrimmed                       -1.53              +1.57    %      C
+Cell-potential error, 3 sigma               100 nA, untrimmed               -4.80              +5.04    mV     C
+Cell-potential error after a step           end of each Faradaic step                 2.11     2.58     mV     C
+Wake-up, EN to IOUT within 2%               100 nA, relaxed 100 pF cell,    66.3     73.6     81.5     us     C
                                             DELAY = 2
-Wake-up from discharged pins                pins and double layer at 0 V    66.1     72.6     78.1     us     S
+IOUT error from READY on                    100 nA, relaxed 100 pF cell     1.02     1.02     1.31     %      C
+Double-layer overshoot on wake-up           100 nA, relaxed 100 pF cell     1.47     3.98     4.86     mV     C
+Wake-up at 1 uA, EN to IOUT within 2%       relaxed 100 pF cell             60.4     74.9     94.0     us     C
+IOUT error from READY on at 1 uA            relaxed 100 pF cell             0.26     0.29     5.07     %      C
+Wake-up at 10 nA, EN to IOUT within 2%      relaxed 100 pF cell             178      209      213      us     C
+IOUT error from READY on at 10 nA           relaxed 100 pF cell             8.71     15.4     16.0     %      C
+Wake-up from discharged pins                pins and double layer at 0 V    65.2     74.5     83.5     us     C
                                             or at VDD
-IOUT error from READY on                    100 nA, relaxed 100 pF cell     0.17     0.19     0.50     %      S
-Wake-up at 10 nA, EN to IOUT within 2%      relaxed 100 pF cell                       151               us     W
-IOUT error at READY at 10 nA                relaxed 100 pF cell                       27.7              %      W
-Recharge current of the double layer        WE 100 mV under VREF            3.64     4.28     4.55     uA     M
-Wake-up of a relaxed 10 nF cell             100 nA                          1.42     1.49     1.70     ms     M
-Phase margin, control loop, worst           Cdl 100 pF to 10 nF, IWE        56.0     57.8              deg    S
+Recharge current, CE sink                   cell short of its set point     2.11     2.73     3.65     uA     M
+Compensation branch, CE to WE               MIM capacitance                 45.0     50.9     57.1     pF     M
+Phase margin, control loop, worst           Cdl 100 pF to 10 nF, IWE        63.1     66.0              deg    C
                                             10 nA to 1 uA
-Phase margin, regulation loop, worst        same grid                       57.1     58.4              deg    S
-Reference start-up to 5%                    from all off                    4.00     4.94     6.78     us     S
-Cell potential after a supply ramp or dip   1 ms ramp, 10 us dip to 0.9 V            0.17     0.43     mV     S
-Supply current, reading                     100 nA, VDD plus VCCD                    5.02              uA     S
-Supply current, power-down                  VDD plus VCCD                                     6.13     nA     P
+Phase margin, regulation loop, worst        same grid                       60.7     62.9              deg    C
+Phase margin, control loop, worst           resistor dummy cell, 500 kohm   56.6     59.5              deg    C
+                                            to 50 Mohm
+Phase margin, regulation loop, worst        same resistor cells             56.1     56.9              deg    C
+Reference start-up to 5%                    from all off                    3.98     4.94     6.80     us     C
+Cell potential after a supply ramp or dip   1 ms ramp, 10 us dip to 0.9 V            0.14     0.40     mV     C
+Supply current, reading                     100 nA, VDD plus VCCD                    5.02              uA     C
+Supply current, power-down                  VDD plus VCCD                                     5.65     nA     C
                                             (ff_hot only)
-Output noise, 1 Hz to 1 kHz                 100 nA, 100 pF, from .noise     23.2     23.7     24.0     pA     S
-Model against transistors                   copy error at 100 nA                      0.003    0.022    pp     S
+Output noise, 1 Hz to 1 kHz                 100 nA, 100 pF, from .noise     23.8     24.4     24.8     pA     C
+Model against transistors                   copy error at 100 nA                      0.003    0.022    pp     C
 Core area                                   furlet_core                              38354             um^2
 ==========================================  ==============================  =======  =======  =======  =====  ====
 
 The output noise misses the specification's 20 pA stretch target. The control amplifier's first stage sets
-it (doc/notes/furlet_ctrl.rst, section Noise). At 10 nA the wake-up misses the settled reading at READY:
-the recharge carries the double layer about 6 mV past its set point, and at 10 nA every millivolt is 10%
-of the reading until the excess bleeds through Rct. No row holds the 10 nA wake-up yet.
+it (doc/notes/furlet_ctrl.rst, section Noise). The wake-up at 10 nA, and at 1 uA the IOUT error at READY at
+ss_cold, miss their rows of the project's own; the section Wake-up against current below gives the reasons
+and the settling times. The reading error grew from under 0.1% before the compensation branch to 2.62%,
+always at the end of the 10 nA step that follows the 1 uA step, because the branch's displacement current
+passes through the sense device while the integrator's tail settles.
 
-The sequencer, through the stock OpenROAD flow on sky130_fd_sc_hd with a 5% derate (run S):
+The sequencer, through the stock OpenROAD flow on sky130_fd_sc_hd with a 5% derate (run C):
 
 ==========================================  ==============  ==============
 Figure                                      Slow Liberty    Fast Liberty
@@ -157,7 +173,7 @@ Detailed-route violations                   0
 ==========================================  ==============  ==============
 
 The self-checking testbench found no failure against its reference model, and the reset test no unknown
-output on the RTL or on the mapped netlist (run S).
+output on the RTL or on the mapped netlist (run C).
 
 The slow view is ss_n40C_1v60 and the fast view ff_100C_1v95, which stops 30 mV short of the top of the
 supply range. CLK edges must be 1.5 ns or faster (20 to 80%), where the cell library's tables end, and
@@ -167,26 +183,27 @@ Typical curves
 --------------
 
 The curves below are drawn by the scripts in scripts/plots (``make datasheet-plots``) from the runs of
-run S. The core is its extracted netlist in each of them, and the other blocks are their schematics.
+run C. The core is its extracted netlist in each of them, and the other blocks are their schematics.
 
 .. image:: datasheet_transfer.png
 
-The copy error stays far inside the 3% of the specification over the whole current range. It is largest at
-10 nA with IOUT at 0.3 V, where the copy side's output conductance and the leakage of the pins act on the
-smallest current.
+The copy error stays far inside the 3% of the specification over the whole current range. The transfer bench
+reads it at the end of each step of a staircase, so the branch's displacement current while the cell
+potential settles adds to the copy side's output conductance and the leakage of the pins.
 
 .. image:: datasheet_wakeup.png
 
 A wake-up at 100 nA after a 1 uA reading and a 1 ms sleep, with the 100 pF cell fully relaxed. The recharge
-starts at CE_EN, 25 us after EN, and carries the double layer 1.4 to 9.4 mV past its set point over the
-corners. The excess bleeds through Rct, and IOUT is within 2% 67 to 79 us after EN, 10 to 22 us before
+starts at CE_EN, 25 us after EN, and carries the double layer 1.5 to 4.9 mV past its set point over the
+corners. The excess bleeds through Rct, and IOUT is within 2% 66 to 82 us after EN, 7 to 23 us before
 READY.
 
 .. image:: datasheet_margins.png
 
 Phase margin of both loops over the Randles cell's double-layer capacitance, at 10 nA, 100 nA and 1 uA and
-at the three corners. The control loop's crossover is set by the double layer, so its margin is least at
-100 pF. It falls further below 100 pF, which is outside the specification's cell.
+at the three corners. The control loop's crossover is set by the double layer and the branch together, so
+its margin is least at 100 pF and 1 uA. Below 100 pF the branch holds it, down to a resistor cell with no
+double layer (section Testing with a resistor dummy cell).
 
 .. image:: datasheet_noise.png
 
@@ -200,32 +217,97 @@ Start-up from a supply that ramps from 0 to VDD in 1 ms with BIAS_EN and CE_EN t
 to 0.9 V at 3.2 ms, from the startup bench's second macro. The reference starts by itself at DC, so the
 macro recovers without a new wake-up from the sequencer.
 
+Wake-up against current
+-----------------------
+
+The recharge of a relaxed cell carries the double layer and the control amplifier's 51 pF branch, and its
+current is the CE sink less the reading's own current, so the wake-up depends on the current. With the
+relaxed 100 pF cell and DELAY = 2 at 1 MHz (READY at 89.0 us), run C gave:
+
+=========  ==========================  ==========================  ==========================
+Current    tt: settle, error at READY  ss_cold                     ff_hot
+=========  ==========================  ==========================  ==========================
+10 nA      209 us, 15.4%               178 us, 16.0%               213 us, 8.71%
+100 nA     73.6 us, 1.02%              81.5 us, 1.31%              66.3 us, 1.29%
+1 uA       74.9 us, 0.29%              94.0 us, 5.07%              60.4 us, 0.26%
+=========  ==========================  ==========================  ==========================
+
+The error at READY is the worst of abs(IOUT/final - 1) from the READY edge to the end of the run.
+
+At 10 nA the reading is not settled at READY. The recharge burst of a few microamps passes through the
+sense array, and WE then settles by a few millivolts with a time constant of about 27 us at 10 nA (the
+core's 22 pF on WE over Kp gm_sense). That displacement current is copied into IOUT along with the cell's
+own, so a 10 nA reading should be taken about 220 us after EN, or after a longer DELAY. At 1 uA and
+ss_cold the recharge is slowest, because the reading's own 1 uA leaves about 1.1 uA of the sink for it,
+and IOUT is within 2% only at 94 us. Both stand in signoff/pending.
+
 Wake-up against cell capacitance
 --------------------------------
 
-A relaxed double layer must be recharged to the cell potential before the loops can settle, and the sense
-array's largest current sets how long that takes. The model (model/furlet_model.py) takes the recharge
-current from the extracted core with G pulled down and the loops' settling from AC runs of the macro at
-each Cdl. With 4.28 uA of recharge current at tt, a 10 nF cell is settled about 1.5 ms after EN, and the
-model's wake-up passes 100 us at about 440 pF (make model-records, doc/notes/model.rst). The model leaves
-out the control amplifier's own start after CE_EN, so it reads 16 to 30 us short at 100 pF against the
-wakeup bench. Adding those 16 to 30 us, a cell above about 200 pF is not settled at READY (89 us), and the
-host must wait longer before it takes the reading (an estimate, not a run).
+A relaxed double layer and the 51 pF branch must be recharged to the cell potential before the loops can
+settle, and the control amplifier's CE sink, less the reading's own current, sets how long that takes. The
+model (model/furlet_model.py) takes the sink and the branch from a run of the control amplifier, and the
+loops' settling from AC runs of the macro at each Cdl. With 2.63 uA of charging current at tt and 100 nA,
+a 10 nF cell is settled about 2.2 ms after EN, and a cell above about 195 pF is not settled at READY
+(89 us), so the host must wait longer before it takes the reading (make model-records, doc/notes/model.rst;
+an estimate from the model, not a run). At 100 pF the model reads 2 to 7 us short against the wakeup
+bench, because it leaves out the overshoot.
 
 .. image:: model_wakeup.png
 
 =========  ==============  ==============  ==========================
 Cdl        Recharge (us)   Settling (us)   EN to IOUT within 2% (us)
 =========  ==============  ==============  ==========================
-100 pF     11.7            13.0            49.6
-316 pF     37.0            18.4            80.3
-1 nF       117             42.3            184
-3.16 nF    370             121             515
-10 nF      1169            299             1492
+100 pF     28.7            14.2            67.9
+316 pF     69.9            19.8            115
+1 nF       200             44.1            269
+3.16 nF    612             122             759
+10 nF      1914            299             2239
 =========  ==============  ==============  ==========================
 
-Model at tt and 27 C with parameters from the extracted core (make model-records on commit 3e55917). The
+Model at tt and 27 C at 100 nA with parameters from the extracted core (make model-records on commit 6ecdf90). The
 time from EN includes the 25 us bias wait.
+
+Operating point in a chip-level simulation
+------------------------------------------
+
+The macro's DC equations have more than one solution (the reference off, the cell collapsed), and Newton,
+gmin stepping and source stepping all fail on the closed loops. A plain operating point lands in the
+working state when a transient hands Newton its starting point. In ngspice, put this ahead of ``op``, and
+give it again after every ``reset`` or ``alterparam``, which return it to its default:
+
+::
+
+    optran 0 0 0 20u 5m 0
+
+This skips the first Newton iteration, gmin stepping and source stepping, and runs 5 ms of transient in
+20 us steps from all-off before the operating point is solved in full. No ``.nodeset`` is needed. A cell of
+10 nF relaxes through Rct for about 10 ms, so give it 60 ms in place of 5 ms. The op_sweep bench runs this
+recipe on resistor dummy cells at 20 values from 500 kohm to 50 Mohm at every corner, and every point
+lands within 1.81 mV of the 0.5 V cell potential with IOUT within 0.020% of IWE (run C).
+
+Testing with a resistor dummy cell
+----------------------------------
+
+A potentiostat is usually tested with a resistor in place of the cell: RE and CE joined at one node, and WE
+joined to it through the resistor. The macro is stable on such a cell, because the control amplifier's
+branch from CE to WE compensates the loop when the cell has no double layer. With the 2 pF of each pin,
+the loops hold these margins (loop_resistive, run C), and a transient kicked by 10 mV on VSET settles to
+0.002 mV peak to peak or less over its last 100 us (resistive_tran, 20 ns longest step):
+
+==========================  ================  ================  ================
+Resistor                    tt (deg)          ss_cold (deg)     ff_hot (deg)
+==========================  ================  ================  ================
+500 kohm, control           62.0              66.1              58.2
+5 Mohm, control             59.5              61.5              56.6
+50 Mohm, control            61.3              62.5              59.2
+500 kohm, regulation        56.9              58.2              56.1
+5 Mohm, regulation          65.8              65.6              66.4
+50 Mohm, regulation         75.1              72.2              81.7
+==========================  ================  ================  ================
+
+A resistor cell carries 0.5 V over the resistor, so 500 kohm draws 1 uA and 50 Mohm 10 nA. The branch sits
+across the cell, so a test that reads IOUT while the cell potential moves also sees the branch's 51 pF.
 
 Layout
 ------

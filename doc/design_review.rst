@@ -13,7 +13,10 @@ to two PMOS pairs with a common-mode gain of set sign after the loop bench faile
 device runs and a small-signal model before it was built in full (RW rows). The core's separate sense pin
 WE_SENSE, which lets the loop bench break the regulation loop on the extracted core, was reviewed the same
 way, by hand calculation, while the change was made (RS rows). The sequencer's flow and testbench showed
-two more cases at the block's boundary once they were built (SF rows). Each row gives the failing case, its severity,
+two more cases at the block's boundary once they were built (SF rows). A reading of the drawn core's landing, with cases
+that no bench ran, found T1 to T7 (T rows, of which T1 to T4 are answered here). The control amplifier's
+compensation branch and the wake-up that follows it were reviewed by hand calculation and small models
+before they were built (TR rows). Each row gives the failing case, its severity,
 the fix or the reason for none, and the run that covers it. A run named here is a bench of signoff/furlet.toml
 unless it says otherwise, and its result is in the README's table of results.
 
@@ -440,3 +443,83 @@ unless it says otherwise, and its result is in the README's table of results.
        first falling clock edge with EN high, half a period ahead of the first counting edge. The datasheet
        states it.
      - sequencer (RST_N pulses with EN low); datasheet
+   * - T1
+     - serious
+     - The control loop rested on the double layer alone. A resistor dummy cell (RE and CE on one node, WE
+       through 500 kohm to 50 Mohm, the 2 pF pins) gave -22 to -32 degrees at a 1.3 to 1.4 MHz crossover at
+       tt, and a transient with a 20 ns longest step oscillated with 228 to 248 mV peak to peak.
+     - A branch of 51 pF (28 MIM units) in series with 5 kohm from CE to WE inside furlet_ctrl, on its own
+       port WE_COMP, so the CE current always meets at least 51 pF and the 5 kohm puts a zero near
+       4 Mrad/s. The branch rides on the cell's WE, since on the amplifier's WE input the loop bench read it
+       as a capacitor to a quiet node (32 degrees at 10 nA and 10 nF).
+     - loop_resistive (both margins at 500 kohm, 5 Mohm and 50 Mohm, three corners), resistive_tran
+       (cell_pp_mv), loop (the Randles grid)
+   * - T2
+     - serious
+     - At 10 nA the wake-up gives no settled reading at READY. The branch made it worse at every current,
+       because it is recharged with the double layer, and broke the 100 nA rows at tt and ff_hot (120 and
+       127 us, 2.7 and 3.4% at READY).
+     - The precharge starts vc lower (70 pull-down units, lvt followers), so the windup of the longer
+       recharge ends near the settled level, and the 100 nA and 1 uA wake-ups hold their rows. The 10 nA
+       wake-up stays unmet after five recorded attempts at conditional integration
+       (doc/notes/furlet_ctrl.rst): the core's 22 pF on WE turns the settling of WE after the recharge
+       burst into 2 to 4 nA of IOUT error at READY. Its rows stand in signoff/pending, and the datasheet
+       gives the settling time against current.
+     - wakeup, wakeup_range (wakeup_time_1u met; ready_error_1u and both 10 nA rows pending),
+       wakeup_discharged
+   * - T3
+     - minor
+     - Newton, gmin and source stepping fail on every closed-loop operating point of the macro, and
+       ngspice's fallback lands some resistor cells in a wrong state.
+     - The datasheet gives the recipe (optran 0 0 0 20u 5m 0 ahead of a plain op, given again after every
+       reset), and op_sweep runs it over 20 resistor cells from 500 kohm to 50 Mohm.
+     - op_sweep (op_sweep_cell, op_sweep_copy)
+   * - T4
+     - minor
+     - No document said that the control amplifier is not the Miller-compensated form that the
+       specification names.
+     - The README and the datasheet state it, with the margins of both forms, and name the CE to WE
+       branch as the compensation.
+     - reading the README and the datasheet
+   * - TR1
+     - serious
+     - With the branch the recharge carries 75 pC, not 50, at a net sink of about 2.1 to 2.7 uA, so at
+       ss_cold with the clock 5% fast READY could come before IOUT is within 2%.
+     - The lower precharge shortens the settling after the recharge instead of raising the sink limit. A
+       boost of the sink to 5.5 uA or more was tried (attempts 1, 3 and 5), and at 7.7 uA the recharge
+       chattered. The clock's fast end is not run with the wakeup bench.
+     - wakeup (at 1 MHz), model (sink_ua, branch_pf, wakeup figures)
+   * - TR2
+     - serious
+     - At 1 uA the reading's own current uses up part of the sink limit, so the recharge is slowest there
+       (ss_cold 1 uA with the branch and the first precharge: 96.8 us, 54.7% at READY).
+     - Not fixed. With the lower precharge the 1 uA wake-up settles in 94.0 us at ss_cold but is 5.07%
+       off at READY, so ready_error_1u stands in signoff/pending. A boost of the sink while x is high met it
+       (attempts 3 and 5) but broke the 100 nA row at ss_cold. The model's recharge takes the sink less the
+       reading's current.
+     - wakeup_range (wakeup_time_1u, ready_error_1u), model
+   * - TR3
+     - minor
+     - A hold released on the class-A limit would let the cell overshoot at 10 nA and at 10 nF.
+     - No hold was built. The overshoot at 100 nA is 1.5 to 4.9 mV and the wakeup bench prints it.
+     - wakeup (overshoot_mv)
+   * - TR4
+     - minor
+     - The branch's displacement current no longer cancels the Rct current of the integrator's tail, so
+       IOUT recovers slowly after a step from 1 uA to 10 nA.
+     - None in the circuit. The reading bench's 10 nA step ends 300 us after the 1 uA step, and its worst
+       step error is still inside the 3% row; the datasheet states the tail.
+     - reading (step_error_pct, worst at the 10 nA step)
+   * - TR5
+     - minor
+     - op_sweep's 1% limit on IOUT could fail on leakage at 10 nA and ff_hot, where the transfer budget
+       allows 2%.
+     - None needed. The worst point of the sweep reads far under 1%, since the plain operating point is
+       judged against the WE current it carries.
+     - op_sweep (op_sweep_copy)
+   * - TR6
+     - minor
+     - The branch adds about 0.3 uS at 1 kHz beside the cell, so more of the control amplifier's noise
+       reaches IOUT.
+     - None. The stretch row was already missed, and the model and the noise bench include the branch.
+     - noise (output_noise, stretch), model (noise_pa_rms)

@@ -78,11 +78,47 @@ sink would move 2.6:1 with its current. Gm comes out at 0.12 mS at tt. MNO can
 sink 3.3 uA, which recharges a relaxed 100 pF cell in about 12 us
 (ctrl_settle, tt).
 
-Loop. With CE a current output, V(RE) - V(WE) is the CE current times
-Rs + 1/(s Cdl), whatever WE does, so the soft WE node at 10 nA no longer
-enters the loop. The crossover is Gm/Cdl (1.2 Mrad/s at 100 pF and tt), Gm Rs
-is 0.12, and at 10 nF the crossover of 15 to 18 krad/s sits 1.5 to 1.7 times
-above the integrator corner of 10.3 krad/s (tt).
+Loop. With CE a current output, V(RE) - V(WE) is the CE current times the
+impedance between the solution node and WE, whatever WE does, so the soft WE
+node at 10 nA no longer enters the loop. Above the integrator corner the
+amplifier is a transconductance Gm of about 0.12 mS, and the loop crosses over
+where Gm meets the capacitance that the CE current charges.
+
+Compensation branch. With the Randles cell alone that capacitance is the
+double layer, so the loop rested on the cell. A resistor dummy cell (RE and CE
+on one node, WE through 500 kohm to 50 Mohm) leaves only the 4 pF of the RE
+and CE pins, the crossover moves to about 1.4 MHz, far above node x, and the
+loop oscillated with about 250 mV peak to peak (-22 to -32 degrees at tt).
+So a branch of 28 MIM units (W 30 L 30, 51 pF) in series with RCZ (res_high_po,
+5 kohm) runs from OUT to WE_COMP, which the top joins to the WE pin. The CE
+current then meets at least 51 pF with any cell, and the crossover stays near
+Gm/(Cdl + 51 pF). RCZ puts a zero near 4 Mrad/s that returns phase at the
+resistor cell's crossover of 330 to 460 kHz, and above it holds the loop gain
+near Gm RCZ = 0.6, so no second crossover appears. A capacitance from CE to
+ground would not do: it turns CE into a voltage source above
+1/(C (Zcell + Z_WE)) and brings back the divider with the soft WE. Nor would a
+capacitor from CE to the RE input, because RE and CE are one node on a
+resistor cell.
+
+The branch has a port of its own. The loop bench breaks the control loop with
+the amplifier's WE input taken from a reference copy, and a branch on that
+input turned into a capacitor from CE to a quiet node. With the branch on the
+WE input, the loop bench read 32 degrees at 10 nA and 10 nF (ff_hot), against
+68 degrees with the branch on the cell's WE, which is what the macro has.
+
+Trial runs on a copy of the loop bench with an ideal capacitor and resistor
+between the CE and WE nets (signoff sim, extracted core, control margin over
+the resistor cell at 500 kohm, 5 Mohm and 50 Mohm):
+
+==================  =========  =========  =========
+Branch              tt         ss_cold    ff_hot
+==================  =========  =========  =========
+none                -32.0      not run    not run
+100 pF              51.7       53.7       48.2
+50 pF, 5 kohm       59.5       55.4       63.0
+30 pF, 7 kohm       not run    41.5       50.9
+20 pF, 10 kohm      not run    31.6       42.0
+==================  =========  =========  =========
 
 Wake-up and power-down
 ----------------------
@@ -90,19 +126,74 @@ Wake-up and power-down
 While CE_EN is low the second stage is off: the tail is cut (MTSW), MND is
 held off (MNDOFF), and the load is cut in its drain (MPLDSW), so CE is high
 impedance and the load gate stays on IB. The integrator is held at one state.
-A follower (MNF, ten units of MNFR) drives vc to the gate voltage g minus its
-own VGS, and MNFR sits between g and vr, so vc lands on vr. A 1 uA pull-down
-(MNPD) runs the follower at twice the density of MNFR, which puts vc about
-20 mV under vr. That is near the level for the standing 0.6 uA and leaves
-room for the windup while a relaxed cell is recharged. vc is within 10 mV of
-its final level about 12 us after EN (ctrl_settle, tt), well inside the 24 us
-the sequencer waits between EN and CE_EN. When CE_EN rises, the follower's
-drain (MPFSW) and the pull-down (MNPDSW) are cut, and the first stage,
-saturated by a relaxed cell, drives x up and MNO sinks its full current. The
-recharge winds vc up by about 50 mV, which the integrator then takes back
-with its R C time constant (116 us with the first 36 pF), so the cell potential peaks at 0.512 V and
-IOUT is already within 2% because the Rct and Cdl currents of that tail
-partly cancel.
+A follower (MNF, ten lvt units of MNFR) drives vc to the gate voltage g minus
+its own VGS, and MNFR sits between g and vr, so vc would land on vr. A 3.5 uA
+pull-down (MNPD, 70 units) runs the follower at seven times the density of
+MNFR, which puts vc well under vr. When CE_EN rises, the follower's drain
+(MPFSW) and the pull-down (MNPDSW) are cut, and the first stage, saturated by
+a relaxed cell, drives x up and MNO sinks its full current. The recharge winds
+vc up, and the start level is set so that the windup ends near the settled
+level, where the Rct and Cdl currents of the integrator's tail partly cancel.
+
+The recharge carries the double layer and the branch's 51 pF together, because
+CC relaxes with the cell in power-down. With the branch and the first
+precharge (20 pull-down units, W 1 followers on nfet_01v8) the windup grew with
+the longer recharge, the double layer overshot by 3 to 10 mV at 100 nA, and
+the wake-up missed its rows at tt and ff_hot (120 us and 127 us, 2.7% and
+3.4% at READY). The follower's units went to lvt because MPVR, the 50 nA unit
+that feeds MNFR, has only about 0.14 V across it at 1.62 V with nfet_01v8, and
+vc then fell 56 mV under vr at ss_cold. The pull-down was set by the wakeup
+bench at 100 nA (``signoff sim`` of the wakeup_range bench with
+``--at iwake=100n`` on copies of this block's netlist, extracted core):
+
+==============================  ======================  ======================  ======================
+Precharge                       tt: settle, at READY    ss_cold                 ff_hot
+==============================  ======================  ======================  ======================
+20 units, nfet_01v8             120 us, 2.69%           84 us, 0.78%            127 us, 3.38%
+30 units, nfet_01v8             101 us, 2.07%           83 us, 1.30%            108 us, 2.62%
+40 units, nfet_01v8             75.5 us, 1.64%          81.8 us, 1.73%          92.2 us, 2.09%
+40 units, lvt                   76.0 us, 1.88%          83.4 us, 0.90%          100 us, 2.37%
+50 units, lvt                   75.1 us, 1.57%          82.7 us, 0.88%          68.1 us, 1.96%
+60 units, lvt                   74.4 us, 1.32%          82.1 us, 1.11%          67.1 us, 1.64%
+70 units, lvt (built)           73.6 us, 1.02%          81.5 us, 1.31%          66.3 us, 1.29%
+==============================  ======================  ======================  ======================
+
+The double layer still overshoots its set point by 1.5 to 4.9 mV at 100 nA,
+so the recharge does not yet approach from below. Five attempts to make it
+do so held vc at its precharge level through the recharge (conditional
+integration), with a detector on x against vr that releases the hold a few
+microseconds after x comes back into the transconductor's range, and a boost
+of the sink limit while x is high:
+
+=========  ===========================================  ==============================================
+Attempt    Change                                       Result (10 nA / 100 nA / 1 uA, settle and
+                                                        error at READY)
+=========  ===========================================  ==============================================
+1          hold latch, detector, boost to 7.7 uA        the recharge chattered at tt, because more
+                                                        current was asked of WE than the sense array
+                                                        gives stably; no overshoot at 1 uA
+2          no boost, 16 pull-down units                 tt 143 us, 18.9% at 10 nA; ss_cold 1 uA ended
+                                                        70 us after CE_EN (23.2% at READY)
+3          two boost units (5.5 uA), followers W 4,     tt 82.2 us, 0.28% at 100 nA; ss_cold 93.7 us,
+           15 pull-down units                           3.32% at 100 nA; 10 nA 166 to 227 us
+4          detector left on while CE_EN is high         no change, so the kick at the release comes
+                                                        from the follower's drain switch
+5          lvt followers on attempt 3                   100 nA 82.0, 91.1 and 74.8 us with 0.17, 2.70
+                                                        and 0.51% (tt, ss_cold, ff_hot); 10 nA 160 to
+                                                        209 us, 41 to 49% at READY
+=========  ===========================================  ==============================================
+
+Three things stand in the way of a held precharge. The follower does not
+track the settled level of x over the corners (0.3 mV under it at tt, 31 mV at
+ss_cold in attempt 3), which a replica of the transconductor's balance point
+would cure. The follower's drain switch kicks vr by about 10 mV at the release
+and overshoots the cell by 3 to 6 mV. And at 10 nA the core's 22 pF on WE
+(CWE in furlet_mirror) turns the few millivolts by which WE settles after the
+recharge burst into 2 to 4 nA of IOUT error at READY, with a time constant of
+CWE/(Kp gm_sense), about 27 us at 10 nA. That one is outside this block, and
+no precharge here removes it, so a 10 nA reading is not settled at READY.
+The attempts ran in build/try_wake of the work tree with the wakeup bench's
+deck at the three currents (``signoff sim``, extracted core).
 
 EN low cuts every bias: IB and vcp go to VDD, vbn, vbt, g and x go to VSS,
 and the vbt diode is cut (MPBTSW). vbt goes to VSS rather than VDD because its
@@ -154,8 +245,13 @@ MND, MNO               W 0.42 L 0.5, 1:22   22 units keep the d pole near
 MNSUB                  1 unit               centres the pair on the range
 MPLD                   12 units             600 nA class-A load
 MNVR1, MNVR2           W 8 L 1              vr, 0.8 to 0.95 V over corners
-MNFR, MNF              W 1 L 1, 1:10        precharge follower
-MNPD                   20 units             1 uA pull-down while CE_EN is low
+MNFR, MNF              W 1 L 1, 1:10, lvt   precharge follower, lvt for
+                                            MPVR's headroom at 1.62 V
+MNPD                   70 units             3.5 uA pull-down while CE_EN is
+                                            low, sets the precharge level
+CC                     28 x MIM W 30 L 30   51 pF compensation branch
+RCZ                    res_high_po_0p35,    5 kohm, zero near 4 Mrad/s
+                       L 4
 =====================  ===================  =====================================
 
 Results
@@ -171,7 +267,9 @@ ctrl_integrator.sp takes RZ1 to RZ4 and MC as drawn, with 25 fF for the gates
 and drains on x. The ctrl_integrator rows are from five MC units (30 pF); every
 other row was taken with the earlier six (36 pF) and has not been run again
 with five, so the 10 nF crossovers and the step rows of ctrl_settle are the
-36 pF design's.
+36 pF design's. None of these block decks was run again after the
+compensation branch and the lvt precharge were added, so the table is the
+block as it was before them.
 
 =====================================  ========  ========  ========  ===============
 Figure                                 tt        ss_cold   ff_hot    Deck

@@ -28,17 +28,20 @@ gm_sink/gm_follower on top of that, and the fold loads and top sources by their 
 devices counts as one device of the summed area, with the gm of its top device, which in weak inversion
 equals the stack's. The tail mismatch only scales the common-mode gain, so it is left out.
 
-**Wake-up.** After CE_EN (25 us after EN at DELAY = 2), the double layer, relaxed by the sleep, is
-charged back to 0.5 V by the largest current the sense array sources with G pulled down, read with WE
-100 mV under VREF. The loops then settle to 2% with the time constant of the 3 dB corner of IOUT/IFAR at
-that Cdl:
+**Wake-up.** After CE_EN (25 us after EN at DELAY = 2), the double layer and the control amplifier's
+branch C_b from CE to WE, both relaxed by the sleep, are charged back to 0.5 V. The charging current is
+the control amplifier's net CE sink with the cell short of its set point, or the largest current the sense
+array sources with G pulled down (read with WE 100 mV under VREF) if that is smaller, less the reading's
+own current IWE, which runs through the cell alongside. The loops then settle to 2% with the time
+constant of the 3 dB corner of IOUT/IFAR at that Cdl:
 
-    t_wake = 25 us + Cdl 0.5 V / I_recharge + ln(50) / (2 pi f_3dB(Cdl))
+    t_wake = 25 us + (Cdl + C_b) 0.5 V / (min(I_sink, I_recharge) - IWE) + ln(50) / (2 pi f_3dB(Cdl))
 
 **Noise.** The IOUT noise density is the core's own (copy array, regulation amplifier and mirror bias)
-plus the cell-potential noise driven through the cell admittance, WE to RE:
+plus the cell-potential noise driven through the cell admittance, WE to RE, and through the branch beside
+it (C_b in series with R_b):
 
-    S_IOUT(f) = S_core(f) + S_cell(f) |1 / (Rs + Rct || 1/(j 2 pi f Cdl))|^2
+    S_IOUT(f) = S_core(f) + S_cell(f) |1 / (Rs + Rct || 1/(j 2 pi f Cdl)) + 1 / (R_b + 1/(j 2 pi f C_b))|^2
 
 Parameters
 ----------
@@ -68,6 +71,10 @@ Parameters
    * - I_recharge
      - core_limits.sp: the core enabled with WE and WE_SENSE held from 0 to 0.95 V
      - current into WE at 0.9 V
+   * - I_sink, C_b, R_b
+     - ctrl_limits.sp: the control amplifier and the reference, enabled, with RE at WE (a relaxed cell) and
+       CE held at 0.5 V; and a second copy powered down, with an AC source on OUT and WE_COMP held
+     - the current into CE; C_b from the branch current at 1 kHz, R_b from its real part at 100 MHz
    * - Systematic offset, gm of the control amplifier's devices
      - macro.sp: the whole macro at 100 nA, 100 pF, pin at 0.6 V, from a transient operating point that is
        checked for the working state
@@ -92,9 +99,8 @@ transistors' figure from the whole macro with its own reference, so the two are 
 Results at the three corners
 ----------------------------
 
-``signoff sim`` of the bench through a private copy of signoff/furlet.toml, core extracted, on the tree
-of commit 1375e45 with uncommitted work (the model and its bench are not committed yet). The tt column
-is the 27 C run of the records below, run once more with the breakdown of the noise added.
+The model bench of run C (the ``.ci/run`` of commit 6ecdf90 on a fresh clone), core extracted, at each
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -133,48 +139,61 @@ is the 27 C run of the records below, run once more with the breakdown of the no
      - 4.0, 6.8
      - 5.4, 8.5
    * - systematic cell-potential error (mV)
-     - 0.17
-     - 0.008
-     - 0.43
+     - 0.14
+     - -0.04
+     - 0.40
    * - cell-potential error, 3 sigma (mV)
-     - 5.98
-     - 6.08
-     - 5.76
+     - 5.86
+     - 5.96
+     - 5.63
    * - I_recharge (uA)
      - 4.28
      - 4.55
      - 3.64
+   * - I_sink (uA)
+     - 2.73
+     - 2.11
+     - 3.65
+   * - C_b (pF)
+     - 50.9
+     - 57.1
+     - 45.0
    * - regulation corner at 100 nA (kHz)
      - 57.7
      - 60.6
      - 52.1
-   * - wake-up, 100 pF and 10 nF (us)
-     - 49.6, 1492
-     - 49.8, 1421
-     - 51.2, 1696
+   * - wake-up at 100 pF, 10 nA, 100 nA and 1 uA (us)
+     - 67.0, 67.9, 82.9
+     - 77.5, 79.2, 111
+     - 58.5, 59.0, 66.0
+   * - wake-up at 10 nF, 100 nA (us)
+     - 2239
+     - 2824
+     - 1741
    * - IOUT noise 1 Hz to 1 kHz, model and transistors (pA)
-     - 23.3, 23.7
-     - 23.5, 24.0
-     - 22.8, 23.3
+     - 24.0, 24.5
+     - 24.3, 24.8
+     - 23.4, 23.9
 
 Where the model stands against other benches:
 
-- The 3 sigma cell-potential error of 5.8 to 6.1 mV lies between the mismatch bench's 3.91 mV on the
-  extracted core and its 6.43 mV on the schematic (30 samples each, tt, README). With 30 samples the
+- The 3 sigma cell-potential error of 5.6 to 6.0 mV lies close to the mismatch bench's 5.04 mV (30 samples,
+  tt, run C). With 30 samples the
   sample sigma is itself uncertain by about 13%, and the model's top-device gm for the stacks is an upper
   estimate outside weak inversion. The fold loads carry the largest share: their gm is 2.8 times that of
   an RE input device.
-- The wake-up of 49.8 us (ss_cold) and 51.2 us (ff_hot) at 100 pF is well under the wakeup bench's 79.8
-  and 67.2 us on the extracted core. The model starts the recharge at CE_EN and leaves out the control
-  amplifier's own start, whose integrator and class-A stage take about 30 us to wake in the ctrl_settle
-  block deck, so its wake-up reads 16 to 30 us short.
+- The wake-up at 100 pF and 100 nA, 67.9, 79.2 and 59.0 us, is 2 to 7 us under the wakeup bench's 73.6,
+  81.5 and 66.3 us (run C). The model leaves out the overshoot of 1.5 to 4.9 mV that bleeds through Rct.
+  At 1 uA it reads 111 us at ss_cold against the bench's 94.0 us, because the transistors' sink rises as
+  WE falls during the recharge. At 10 nA it reads 67 to 78 us, while the bench needs 178 to 213 us,
+  because it leaves out the settling of WE through the core's 22 pF (doc/notes/furlet_ctrl.rst).
 - The leakage figures are mostly ngspice's gmin: 1 pS across each of the four drain junctions of the
   cascode gives 3.2 pA on WE at 0.8 V of reverse bias. The junctions' own leakage adds about 1.5 pA at 70 C
   and less than 0.1 pA at 0 C. Both sit in the transistor runs too. IOUT at 0.3 V has more reverse bias
   than WE, so it sources about 2.8 pA more at every temperature, which is 0.028% of the model's 0.061% at
   10 nA.
-- The model's noise is within 3% of the transistors' .noise of IOUT at every corner. The cell path
-  carries 21.8 pA of the 23.3 pA at tt and the core's own noise 8.3 pA, so the output_noise stretch row is
+- The model's noise is within 3% of the transistors' .noise of IOUT at every corner. The cell path,
+  branch included, carries 22.5 pA of the 24.0 pA at tt and the core's own noise 8.3 pA, so the output_noise stretch row is
   set by the noise of the cell potential, which the Randles cell turns into current (mostly through the
   1 Mohm Rct below 100 Hz and through Cdl above). The core's own noise fits a white floor of
   0.20 pA/rtHz with a flicker corner at 94 Hz (tt).
@@ -183,10 +202,9 @@ Records
 -------
 
 ``make model-records`` runs the bench at tt and 0, 27 and 70 C (``signoff sim ... --at temp=0,27,70``)
-and writes the three tables below with model/records.py, into build/model_records. It was run on the
-tree of commit 1375e45 with uncommitted work, through a private copy of signoff/furlet.toml with the model
-bench added, and again with ``make model-records`` on commit 3e55917, which gave the same tables to the
-digits shown. Every run took its parameters from the extracted core. model/plot.py draws the same
+and writes the three tables below with model/records.py, into build/model_records. The tables are from
+``make model-records`` in the work tree of commit 6ecdf90, with its parameters from the extracted core.
+The transfer table is the same to the digits shown as on commit 3e55917, before the compensation branch. model/plot.py draws the same
 tables as doc/model_transfer.png, doc/model_wakeup.png and doc/model_noise.png.
 
 Transfer error from the model, IOUT/IWE - 1 in %, every eighth row of the 81-point table (40 points a
@@ -283,7 +301,8 @@ decade). The copy ratio and output conductance come from the run at each tempera
 The error is positive everywhere and largest at 10 nA with the pin at 0.3 V, where the copy side's output
 conductance acts on the smallest current.
 
-Wake-up against Cdl at tt and 27 C, with I_recharge of 4.28 uA (every fifth row of 21):
+Wake-up against Cdl at tt and 27 C, at 100 nA with the 51 pF branch and a charging current of 2.63 uA
+(every fifth row of 21):
 
 .. list-table::
    :header-rows: 1
@@ -293,32 +312,32 @@ Wake-up against Cdl at tt and 27 C, with I_recharge of 4.28 uA (every fifth row 
      - Settling (us)
      - EN to 2% (us)
    * - 100
-     - 11.7
-     - 13.0
-     - 49.6
+     - 28.7
+     - 14.2
+     - 67.9
    * - 316
-     - 37.0
-     - 18.4
-     - 80.3
+     - 69.9
+     - 19.8
+     - 115
    * - 1000
-     - 117
-     - 42.3
-     - 184
+     - 200
+     - 44.1
+     - 269
    * - 3162
-     - 370
-     - 121
-     - 515
+     - 612
+     - 122
+     - 759
    * - 10000
-     - 1169
+     - 1914
      - 299
-     - 1492
+     - 2239
 
-The model's wake-up passes 100 us at about 440 pF, between the 398 and 501 pF rows of the full table.
-The model leaves out the control amplifier's own start (see above), so the macro's own wake-up would pass
-100 us between about 250 and 320 pF, and READY at 89 us would find a cell above about 200 pF unsettled
-(an estimate from the model, not a run).
+The model's wake-up passes 100 us at about 250 pF, between the 200 and 251 pF rows of the full table,
+and READY at 89 us finds a cell above about 195 pF unsettled (an estimate from the model, not a run). The
+model reads 2 to 7 us short at 100 pF against the wakeup bench (see above).
 
-IOUT noise density at 100 nA with 100 pF, tt and 27 C, in pA/rtHz (every fifth row of 31):
+IOUT noise density at 100 nA with 100 pF, tt and 27 C, in pA/rtHz, the cell path with the branch (every
+fifth row of 31):
 
 .. list-table::
    :header-rows: 1
@@ -345,16 +364,16 @@ IOUT noise density at 100 nA with 100 pF, tt and 27 C, in pA/rtHz (every fifth r
      - 1.35
    * - 100
      - 0.268
-     - 0.802
-     - 0.846
+     - 0.804
+     - 0.848
    * - 316
      - 0.223
-     - 0.541
-     - 0.585
+     - 0.554
+     - 0.597
    * - 1000
      - 0.244
-     - 0.487
-     - 0.544
+     - 0.57
+     - 0.62
 
 Planted fault
 -------------

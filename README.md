@@ -21,39 +21,55 @@ their schematics.
 
 ## Results
 
-The extracted column below is from one `make signoff` of commit 3e55917 in a work tree (run S), at tt,
-ss_cold and ff_hot; the mismatch rows use 30 fixed-seed samples at tt. In it the core (furlet_reg and
-furlet_mirror) is extracted from its layout by sign-off, and the reference, the control amplifier and the
-sequencer are their schematics. It ended in `SIGNOFF PASS` for both configurations, with output_noise, a
-stretch row, missed. The schematic column is from the `.ci/run` of commit 6c0af1e, every block from its
-schematic, before the core was drawn. Since then the control amplifier's integrator went from six capacitor
-units (36 pF) to five (30 pF) and its level-shift followers from W 10 L 10 to W 20 L 20, and each run draws
-its own 30 mismatch samples from its own netlist. doc/datasheet.rst gives the same figures with their
-minimum, typical and maximum. A `.ci/run` of commit 9c1ddbb on a fresh clone with an empty HOME wrote the
-same values.csv to the last digit, ended in exit 0 and took 29.8 minutes.
+The extracted column below is from the `.ci/run` of commit 6ecdf90 on a fresh clone with an empty HOME
+(run C), at tt, ss_cold and ff_hot; the mismatch rows use 30 fixed-seed samples at tt. In it the core
+(furlet_reg and furlet_mirror) is extracted from its layout by sign-off, and the reference, the control
+amplifier and the sequencer are their schematics. Its figures are those of the `.ci/run` of commit 3b1740e,
+which differs only in how sign-off reads the resistive_tran figure. The schematic column is from the
+`.ci/run` of commit 6c0af1e, every block from its schematic, before the core was drawn and before the
+control amplifier got its compensation branch and its lower precharge. doc/datasheet.rst gives the same
+figures with their minimum, typical and maximum.
 
-| Row | Limit | Schematic, 6c0af1e | Extracted core, run S | Where (extracted) | Bench | Status |
+Run C ended in exit 0, with `SIGNOFF OPEN` for signoff/furlet.toml (the three wake-up rows of
+signoff/pending) and `SIGNOFF PASS` for signoff/furlet_core.toml, and all 125 tests passed. It took 35.2
+minutes, over the 30 minutes that CI aims at. The supply bench is the last to finish, and its run at
+ff_hot took 20 minutes against 13 before the branch. The kit's MIM model puts sub-ohm metal and via
+resistances in series with each capacitor, which slows every transient of the macro: a `signoff sim` of
+the startup bench at ff_hot took 6.8 minutes with the branch as drawn and 2.1 minutes with an ideal 51 pF
+in its place. The wakeup_range, loop_resistive, resistive_tran and op_sweep benches add about 73 core
+minutes.
+
+| Row | Limit | Schematic, 6c0af1e | Extracted core, run C | Where (extracted) | Bench | Status |
 |---|---|---|---|---|---|---|
-| reading_tt | at most 3% | 0.12% | 0.0053% | tt | reading | met |
-| reading | at most 3% | 0.22% (ss_cold) | 0.081% | ff_hot | reading | met |
-| cell_potential_step (own row) | at most 3 mV | 2.81 mV (ss_cold) | 2.56 mV | ss_cold, end of the 1 uA step (least 1.90, ff_hot) | reading | met |
-| transfer_error | at most 3% | 0.034% (ss_cold) | 0.127% | ff_hot, IOUT at 0.3 V | transfer | met |
-| transfer_error_30n (stretch) | at most 2% | 0.034% (ss_cold) | 0.127% | ff_hot, IOUT at 0.3 V | transfer | met |
-| cell_potential_error | within 10 mV, 3 sigma | 6.43 mV | 3.88 mV | tt | mismatch | met |
-| gain_error | within 4%, 3 sigma | 1.93% | 1.61% | tt | mismatch | met |
-| wakeup_time | at most 100 us | 76.1 us (ss_cold) | 79.4 us | ss_cold (66.9 at ff_hot) | wakeup | met |
-| ready_error (own row) | at most 2% | 0.41% (ss_cold) | 0.50% | ff_hot | wakeup | met |
-| wakeup_discharged_time (own row) | at most 100 us | 74.5 us (ss_cold) | 78.1 us | ss_cold, pins from 0 V | wakeup_discharged | met |
-| wakeup_discharged_ready (own row) | at most 2% | 0.65% (ss_cold) | 0.50% | ff_hot, pins from 0 V | wakeup_discharged | met |
-| phase_margin_control | at least 45 deg | 55.4 deg (ff_hot, 100 pF, 1 uA) | 56.0 deg | ff_hot, 100 pF, 1 uA (63 points) | loop | met |
-| phase_margin_regulation | at least 45 deg | 58.2 deg (ff_hot, 100 pF, 1 uA) | 57.1 deg | ff_hot, 100 pF, 1 uA (63 points) | loop | met |
-| reference_startup | at most 20 us | 6.79 us (ss_cold) | 6.78 us | ss_cold | startup | met |
-| restart_cell_potential (own row) | at most 3 mV | 0.54 mV (ff_hot) | 0.43 mV | ff_hot | startup | met |
+| reading_tt | at most 3% | 0.12% | 1.77% | tt, end of the 10 nA step | reading | met |
+| reading | at most 3% | 0.22% (ss_cold) | 2.62% | ss_cold, end of the 10 nA step | reading | met |
+| cell_potential_step (own row) | at most 3 mV | 2.81 mV (ss_cold) | 2.58 mV | ss_cold (least 1.88, ff_hot) | reading | met |
+| transfer_error | at most 3% | 0.034% (ss_cold) | 0.389% | tt, IOUT at 0.9 V | transfer | met |
+| transfer_error_30n (stretch) | at most 2% | 0.034% (ss_cold) | 0.389% | tt, IOUT at 0.9 V | transfer | met |
+| cell_potential_error | within 10 mV, 3 sigma | 6.43 mV | 5.04 mV | tt | mismatch | met |
+| gain_error | within 4%, 3 sigma | 1.93% | 1.57% | tt | mismatch | met |
+| wakeup_time | at most 100 us | 76.1 us (ss_cold) | 81.5 us | ss_cold (66.3 at ff_hot) | wakeup | met |
+| ready_error (own row) | at most 2% | 0.41% (ss_cold) | 1.31% | ss_cold | wakeup | met |
+| wakeup_time_1u (own row) | at most 100 us | | 94.0 us | ss_cold (60.4 at ff_hot) | wakeup_range | met |
+| ready_error_1u (own row) | at most 2% | | 5.07% | ss_cold (0.26 at ff_hot) | wakeup_range | **open** |
+| wakeup_time_10n (own row) | at most 100 us | | 213 us | ff_hot (least 178, ss_cold) | wakeup_range | **open** |
+| ready_error_10n (own row) | at most 2% | | 16.0% | ss_cold (least 8.7, ff_hot) | wakeup_range | **open** |
+| wakeup_discharged_time (own row) | at most 100 us | 74.5 us (ss_cold) | 83.5 us | ss_cold, pins from VDD | wakeup_discharged | met |
+| wakeup_discharged_ready (own row) | at most 2% | 0.65% (ss_cold) | 1.62% | ss_cold, pins from VDD | wakeup_discharged | met |
+| phase_margin_control | at least 45 deg | 55.4 deg (ff_hot, 100 pF, 1 uA) | 63.1 deg | ff_hot, 100 pF, 1 uA (63 points) | loop | met |
+| phase_margin_regulation | at least 45 deg | 58.2 deg (ff_hot, 100 pF, 1 uA) | 60.7 deg | ff_hot, 100 pF, 1 uA (63 points) | loop | met |
+| phase_margin_control_resistive (own row) | at least 45 deg | | 56.6 deg | ff_hot, 5 Mohm (9 points) | loop_resistive | met |
+| phase_margin_regulation_resistive (own row) | at least 45 deg | | 56.1 deg | ff_hot, 500 kohm (9 points) | loop_resistive | met |
+| resistive_ringing (own row) | at most 1 mV | | 0.0019 mV | ss_cold 500 kohm and ff_hot 50 Mohm | resistive_tran | met |
+| op_sweep_cell (own row) | at most 3 mV | | 1.81 mV | ff_hot (20 resistor cells) | op_sweep | met |
+| op_sweep_copy (own row) | at most 1% | | 0.020% | ff_hot (20 resistor cells) | op_sweep | met |
+| reference_startup | at most 20 us | 6.79 us (ss_cold) | 6.80 us | ss_cold | startup | met |
+| restart_cell_potential (own row) | at most 3 mV | 0.54 mV (ff_hot) | 0.40 mV | ff_hot | startup | met |
 | restart_output (own row) | at most 3% | 0.0032% (ss_cold) | 0.0039% | ss_cold | startup | met |
-| collapse_recovery (own row) | at most 3 mV | 0.79 mV (ss_cold) | 0.94 mV | ss_cold | collapse | met |
+| collapse_recovery (own row) | at most 3 mV | 0.79 mV (ss_cold) | 1.00 mV | ss_cold | collapse | met |
 | active_current | at most 6 uA | 5.00 uA | 5.02 uA | tt | supply | met |
-| powerdown_current | at most 50 nA | 4.04 nA | 6.13 nA (see below) | ff_hot | supply | met |
-| output_noise (stretch) | at most 20 pA | 25.2 pA (ss_cold) | 24.0 pA | ss_cold (least 23.2, ff_hot) | noise | **open** |
+| powerdown_current | at most 50 nA | 4.04 nA | 5.65 nA | ff_hot | supply | met |
+| output_noise (stretch) | at most 20 pA | 25.2 pA (ss_cold) | 24.8 pA | ss_cold (least 23.8, ff_hot) | noise | **open** |
 | model_agreement | at most 0.5 pp | | 0.022 pp | ff_hot | model | met |
 | model_copy_ratio (own row) | at most 0.5% | | 0.021% | ff_hot | model | met |
 | sequencer_bench | no failure | | 0 | RTL in Icarus | sequencer | met |
@@ -62,18 +78,17 @@ same values.csv to the last digit, ended in exit 0 and took 29.8 minutes.
 | flow_setup_slow, flow_hold_slow | slack 0 or more | | 9.45 ns, 0.92 ns | ss_n40C_1v60, 5% derate | flow | met |
 | flow_setup_fast, flow_hold_fast | slack 0 or more | | 9.80 ns, 0.26 ns | ff_100C_1v95, 5% derate | flow | met |
 
-The power-down figure of the first column was read 39 to 99 us after EN falls, and that of run S 40 to
-60 us after, where the supplies' tail has not quite ended. After run S the supply bench went from reltol
-1e-5 to 3e-5 to keep sign-off within its 30 minutes. Its `signoff sim` at that setting gave 6.13 nA at
-ff_hot (6.06 nA in run S) and 5.0183 uA at tt (5.0182 uA), with the same CE_EN and READY times, so the table
-gives 6.13 nA and 5.02 uA. Run S's sequencer also has one more flop (the
-S1 fix in the design review). The model bench's figures come from the model fitted to block runs of the
-same corner, and the model's records over current, temperature and Cdl are in doc/notes/model.rst. Sign-off
-notes that the mismatch, loop and noise benches reach their operating points through ngspice's transient
+The compensation branch costs the reading and transfer rows part of their margin. Its displacement current
+passes through the sense device while the cell potential settles, and after the reading bench's step from
+1 uA to 10 nA the integrator's tail no longer cancels against the Rct current, so IOUT is still 2.6% low
+300 us later at ss_cold (design review, TR4). The three open wake-up rows stand in signoff/pending with
+their reasons. The model bench's figures come from the model fitted to block runs of the same corner, and
+the model's records over current, temperature and Cdl are in doc/notes/model.rst. Sign-off notes that the
+mismatch, loop, noise and op_sweep benches reach their operating points through ngspice's transient
 fallback; each of them checks that it landed in the working state (cell potential, WE current, supply
 current) and fails otherwise.
 
-The drawn core alone (signoff/furlet_core.toml, same run): no DRC error, an LVS match, a transfer error of
+The drawn core alone (signoff/furlet_core.toml, run C): no DRC error, an LVS match, a transfer error of
 at most 0.160% (ff_hot, IOUT at 0.3 V) on its extracted netlist, and both planted layout faults caught by
 LVS; the block is 200.8 by 191 um (38354 um^2). Of the four planted faults of signoff/furlet.toml and
 signoff/furlet_core.toml, a copy unit drawn narrow is caught by the model bench's own row, the DELAY clamp
@@ -85,6 +100,16 @@ between two current sources, and a first stage whose common-mode gain could go n
 fail and let 4 of 30 mismatch samples latch. doc/notes/furlet_top.rst and doc/notes/furlet_ctrl.rst record
 both attempts, and doc/notes/crossings.rst the block decks at the crossings of the ranges. signoff/pending
 lists every open item with its reason.
+
+The control amplifier is not the Miller-compensated two-stage amplifier that the specification names.
+That form drives CE as a voltage, and was built first: it gave 24.8 degrees at 10 nA and 10 nF, because a
+voltage-driven CE forms a divider with WE, which the sense device holds only softly (about 1 Mohm at
+10 nA). Driving CE as a current removed the divider (56.0 degrees or more over the Randles grid), but left
+the double layer as the loop's only compensation, so a resistor dummy cell made the loop oscillate. A
+branch of 51 pF in series with 5 kohm from CE to WE, inside furlet_ctrl, now compensates the control loop
+with any cell. It closes from the class-A output to the amplifier's WE input through the pins, and is not
+a Miller capacitor around an internal stage. doc/datasheet.rst gives the margins with the Randles cell and
+with resistor dummy cells, and the recipe for a chip-level operating point.
 
 ## Commands
 
