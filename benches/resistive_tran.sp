@@ -23,7 +23,8 @@ viout iout out 0
 .control
 set num_threads=1
 
-* operating point by the datasheet's recipe, then 300 us at 20 ns, a tenth of the fastest crossover's period
+* operating point by the datasheet's recipe, then 300 us in steps of 20 ns, under a tenth of the period at
+* the fastest crossover (460 kHz, ff_hot)
 optran 0 0 0 20u 5m 0
 save v(we) v(re) i(vwe) i(viout)
 tran 20n 300u 0 20n
