@@ -165,6 +165,28 @@ Sequencer as transistors never reached CE_EN
    a rising clock edge, against the pin timing of the port gate (design
    review S4); EN now moves 25 to 30 ns after a rising edge in every bench.
 
+Discharged wake-up from VDD started the branch charged
+   With the control amplifier's branch from CE to WE built, wakeup_discharged
+   with every pin starting at VDD took 171 us at ss_cold and was 37.9% off
+   at READY. The bench starts from .ic with uic, which left the branch's
+   inner node cz at 0 V while CE and WE sat at VDD, so the branch began
+   charged to 1.8 V, a state that a real power-up cannot reach because cz
+   follows WE through RCZ. The bench now starts cz with the pins, and the
+   same case takes 83.5 us with 1.6% at READY.
+
+op_sweep fell back to the default transient
+   The first op_sweep deck set optran once and then ran reset and op for each
+   resistor. reset returns optran to its default (Newton, gmin stepping,
+   source stepping, then 10 us of transient), so every point ran the failing
+   steps first. optran now follows every reset, as the datasheet's recipe
+   says.
+
+resistive_tran read as a unit slip
+   Sign-off failed resistive_ringing on its first CI run: the ring was
+   0.0003 to 0.0019 mV, and sign-off took so small a figure for one printed
+   without its prefix. The loops hold, so the bench now lists cell_pp_mv in
+   as_printed.
+
 Limits
 ------
 
