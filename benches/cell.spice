@@ -20,4 +20,3 @@ cwe WE 0 2p
 cre RE 0 2p
 cce CE 0 2p
 .ends furlet_cell
-

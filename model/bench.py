@@ -22,6 +22,7 @@ DECKS = ROOT / "benches" / "model"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset num_threads=1\n"
 SETTLE_CDL = {"100p": 100e-12, "330p": 330e-12, "1n": 1e-9, "3.3n": 3.3e-9, "10n": 10e-9}
 CHECK_CURRENT = 100e-9
+RUNS = ("core_fit", "core_limits", "ctrl_limits", "macro")
 
 
 def core_is_extracted(netlist):
@@ -138,9 +139,7 @@ def figures(parameters, measured, macro_folder):
     conductance_100n = float(model.along(parameters, parameters.conductance, CHECK_CURRENT))
     leak_we, leak_out = model.leakage(parameters, 70, pins[0])
     noise = model.output_noise(parameters)
-    admittance = (model.cell_admittance(parameters.noise_frequency, 100e-12)
-                  + model.branch_admittance(parameters, parameters.noise_frequency))
-    through_cell = parameters.cell_noise * np.abs(admittance)
+    through_cell = model.through_cell(parameters, parameters.noise_frequency, parameters.cell_noise)
     white, flicker_corner = white_and_flicker(parameters.noise_frequency, parameters.core_noise)
     out_noise = read_table(macro_folder / "macro_out_noise.txt", ["frequency", "onoise_spectrum"])
     return {
@@ -183,7 +182,7 @@ def main():
         return 2
     try:
         extracted = core_is_extracted(Path(netlist).read_text())
-        runs = {name: run_deck(name, folder, header, netlist) for name in ("core_fit", "core_limits", "ctrl_limits", "macro")}
+        runs = {name: run_deck(name, folder, header, netlist) for name in RUNS}
         parameters = fit(corner, temp, extracted, runs)
         results = figures(parameters, transistors(runs["macro"][1]), runs["macro"][0])
     except (MeasureError, OSError) as error:

@@ -138,13 +138,17 @@ def offset_sigma(parameters):
     return sum_of_squares(MATCHING[kind] / math.sqrt(area) * referral[name] for name, kind, area in OFFSET_DEVICES)
 
 
-def recharge_time(parameters, cdl, current=WAKE_CURRENT):
-    """The relaxed double layer and branch charged back to the cell potential. The CE sink, or the sense
-    array if that is smaller, carries the charge, less the Faradaic current that runs alongside."""
+def charging_current(parameters, current=WAKE_CURRENT):
+    """The CE sink, or the sense array if that is smaller, less the Faradaic current that runs alongside."""
     charging = min(parameters.recharge, parameters.sink) - current
     if charging <= 0:
         raise ValueError(f"no recharge current left at {current:g} A")
-    return (np.asarray(cdl) + parameters.branch_c) * CELL_POTENTIAL / charging
+    return charging
+
+
+def recharge_time(parameters, cdl, current=WAKE_CURRENT):
+    """The relaxed double layer and branch charged back to the cell potential."""
+    return (np.asarray(cdl) + parameters.branch_c) * CELL_POTENTIAL / charging_current(parameters, current)
 
 
 def settle_time(parameters, cdl):
@@ -170,12 +174,15 @@ def branch_admittance(parameters, frequency):
     return capacitor / (1 + parameters.branch_r * capacitor)
 
 
+def through_cell(parameters, frequency, cell_noise, cdl=100e-12):
+    """IOUT noise density, A/rtHz, of the cell-potential noise driven through the cell and the branch beside it."""
+    admittance = cell_admittance(frequency, cdl) + branch_admittance(parameters, frequency)
+    return cell_noise * np.abs(admittance)
+
+
 def output_noise(parameters, frequency=None, cdl=100e-12):
-    """IOUT noise density, A/rtHz: the core's own, plus the cell-potential noise driven through the cell
-    and the branch beside it."""
+    """IOUT noise density, A/rtHz: the core's own, plus the cell-potential noise through the cell."""
     frequency = parameters.noise_frequency if frequency is None else np.asarray(frequency)
     core = np.interp(np.log(frequency), np.log(parameters.noise_frequency), np.log(parameters.core_noise))
     cell = np.interp(np.log(frequency), np.log(parameters.noise_frequency), np.log(parameters.cell_noise))
-    admittance = cell_admittance(frequency, cdl) + branch_admittance(parameters, frequency)
-    through_cell = np.exp(cell) * np.abs(admittance)
-    return np.sqrt(np.exp(core) ** 2 + through_cell ** 2)
+    return np.sqrt(np.exp(core) ** 2 + through_cell(parameters, frequency, np.exp(cell), cdl) ** 2)

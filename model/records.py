@@ -62,7 +62,7 @@ def main(argv=None):
 
     # wake-up against Cdl
     cdl = np.logspace(-10, -8, 21)
-    charging = min(typical.recharge, typical.sink) - model.WAKE_CURRENT
+    charging = model.charging_current(typical)
     rows = [[1e12 * value, 1e6 * charging, 1e6 * float(model.recharge_time(typical, value)),
              1e6 * float(model.settle_time(typical, value)), 1e6 * float(model.wakeup_time(typical, value))]
             for value in cdl]
@@ -71,8 +71,7 @@ def main(argv=None):
     # output noise at 100 nA with 100 pF
     frequency = typical.noise_frequency
     total = model.output_noise(typical, frequency)
-    admittance = model.cell_admittance(frequency, 100e-12) + model.branch_admittance(typical, frequency)
-    through_cell = typical.cell_noise * np.abs(admittance)
+    through_cell = model.through_cell(typical, frequency, typical.cell_noise)
     rows = [[f, 1e12 * core, 1e12 * cell, 1e12 * both]
             for f, core, cell, both in zip(frequency, typical.core_noise, through_cell, total)]
     write(out / "noise.csv", ["frequency_hz", "core_pa_rthz", "cell_pa_rthz", "total_pa_rthz"], rows)

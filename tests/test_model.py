@@ -281,26 +281,25 @@ def test_transistor_errors_from_the_log():
     assert measured[0.9] == pytest.approx((100.071e-9, -12.5e-6))
 
 
+def empty_runs(folder, branch_pf):
+    """Every deck's folder with nothing written, and one log that prints the figures fit() reads first."""
+    log = f"core_iwe_na = 100\ncore_we_v = 1.0\nctrl_sink_ua = 3.3\nctrl_branch_pf = {branch_pf}\nctrl_branch_kohm = 5\n"
+    for name in bench.RUNS:
+        (folder / name).mkdir()
+    return {name: (folder / name, log) for name in bench.RUNS}
+
+
 def test_fit_with_missing_outputs_fails(tmp_path):
-    for name in ("core_fit", "core_limits", "ctrl_limits", "macro"):
-        (tmp_path / name).mkdir()
-    log = "core_iwe_na = 100\ncore_we_v = 1.0\nctrl_sink_ua = 3.3\nctrl_branch_pf = 51\nctrl_branch_kohm = 5\n"
-    runs = {name: (tmp_path / name, log) for name in ("core_fit", "core_limits", "ctrl_limits", "macro")}
     with pytest.raises(MeasureError, match="core_leak.txt: not written"):
-        bench.fit("tt", 27.0, True, runs)
+        bench.fit("tt", 27.0, True, empty_runs(tmp_path, 51))
 
 
 def test_fit_without_the_branch_fails(tmp_path):
-    for name in ("core_fit", "core_limits", "ctrl_limits", "macro"):
-        (tmp_path / name).mkdir()
-    log = "core_iwe_na = 100\ncore_we_v = 1.0\nctrl_sink_ua = 3.3\nctrl_branch_pf = 0\nctrl_branch_kohm = 5\n"
-    runs = {name: (tmp_path / name, log) for name in ("core_fit", "core_limits", "ctrl_limits", "macro")}
     with pytest.raises(MeasureError, match="not positive"):
-        bench.fit("tt", 27.0, True, runs)
+        bench.fit("tt", 27.0, True, empty_runs(tmp_path, 0))
 
 
 def test_fit_with_a_failed_deck_fails(tmp_path):
-    runs = {name: (tmp_path, "Error: no such vector onoise_spectrum\n")
-            for name in ("core_fit", "core_limits", "ctrl_limits", "macro")}
+    runs = {name: (tmp_path, "Error: no such vector onoise_spectrum\n") for name in bench.RUNS}
     with pytest.raises(MeasureError, match="no such vector"):
         bench.fit("tt", 27.0, True, runs)
