@@ -38,6 +38,8 @@ resistances in series with each capacitor, which slows every transient of the ma
 the startup bench at ff_hot took 6.8 minutes with the branch as drawn and 2.1 minutes with an ideal 51 pF
 in its place. The wakeup_range, loop_resistive, resistive_tran and op_sweep benches add about 73 core
 minutes.
+The `.ci/run` of commit 2b59102, which moved two of the model's expressions into helpers, wrote the same
+values.csv to the last digit, ended in exit 0 and took 35.6 minutes.
 
 | Row | Limit | Schematic, 6c0af1e | Extracted core, run C | Where (extracted) | Bench | Status |
 |---|---|---|---|---|---|---|
