@@ -1,8 +1,8 @@
-* mismatch: operating point of the whole macro at 100 nA, one sample a run
+* mismatch: operating point of the whole macro at the WE current iwe, one sample a run
 
 .include $ROOT/spice/furlet.spice
 .include $ROOT/benches/cell.spice
-.param vdd=1.8
+.param vdd=1.8 iwe=100n
 
 vvdd vdd 0 {vdd}
 vref vref_src 0 1.0
@@ -17,7 +17,7 @@ xdut vdd 0 vref vset we_pin re ce iout bias_en ce_en furlet
 vwe we_pin we 0
 xcell ce re we on ifar furlet_cell cdl=100p
 von on 0 1
-vifar ifar 0 0.1
+vifar ifar 0 {iwe/1u}
 vout out 0 0.6
 viout iout out 0
 
@@ -37,16 +37,19 @@ foreach tstop 5m 60m
     optran 0 0 0 20u $tstop 0
     op
     let cell_mv = 1000 * (v(we) - v(re))
-    let iwe_na = 1e9 * i(vwe)
     let supply_ua = -1e6 * i(vvdd)
-    if (abs(cell_mv - 500) < 50) and (abs(iwe_na - 100) < 20) and (supply_ua > 1.5)
+    let drive_mv = 1000 * (v(xdut.xctrl.x) - v(xdut.xctrl.vr))
+    if (supply_ua > 1.5) and ((abs(cell_mv - 500) < 50) or (drive_mv > 200))
       set working = 1
     end
   end
 end
-print cell_mv iwe_na supply_ua
+let iwe_na = 1e9 * i(vwe)
+print cell_mv iwe_na supply_ua drive_mv
 
-* working state: cell held, current in WE, reference running
+* Working state: the reference runs, and the cell sits at its set point or the CE sink is at its
+* limit (x far above vr, the whole transconductor tail on the sink side). A sample whose sink runs out
+* below the reading's current leaves the cell off its set point, and that error is its figure.
 if $working = 1
   let cell_error_mv = 1000 * ((v(we) - v(re)) - (v(vref) - v(vset)))
   let gain_error_pct = 100 * (i(viout) / i(vwe) - 1)
