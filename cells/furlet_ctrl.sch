@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {furlet_ctrl: differential-difference first stage, RC integrator at x, transconductor and 1:22 mirror driving CE as a class-A current output} -200 -1080 0 0 0.5 0.5 {}
+T {furlet_ctrl: differential-difference first stage, RC integrator at x, transconductor and degenerated 1:2 and 1:11 mirrors driving CE as a class-A current output} -200 -1080 0 0 0.5 0.5 {}
 T {bias} 0 -1000 0 0 0.4 0.4 {}
 T {first stage} 1700 -1000 0 0 0.4 0.4 {}
 T {integrator, reference and precharge} 2650 -1000 0 0 0.4 0.4 {}
@@ -71,7 +71,7 @@ N 280 -770 280 -700 {}
 N 120 -700 280 -700 {}
 T {IB to VDD
 in power-down} 200 -690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 -800 0 0 {name=MPNB
+C {sky130_fd_pr/pfet_01v8.sym} 420 -800 0 0 {name=MPNB[3:0]
 W=1
 L=8
 nf=1
@@ -90,7 +90,7 @@ N 440 -800 480 -800 {}
 C {lab_pin.sym} 480 -800 0 1 {name=l5 lab=VDD}
 N 400 -800 400 -860 {}
 N 440 -770 440 770 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 800 0 0 {name=MNB
+C {sky130_fd_pr/nfet_01v8.sym} 420 800 0 0 {name=MNB[3:0]
 W=0.5
 L=4
 nf=1
@@ -110,9 +110,12 @@ N 400 800 400 860 {}
 N 440 830 440 900 {}
 N 440 800 480 800 {}
 C {lab_pin.sym} 480 800 0 1 {name=l6 lab=VSS}
-T {vbn diode. nfet unit W 0.5 L 4:
-gm/ID 20.8 at 100 nA/um (nfet tt),
-one 50 nA unit per NMOS unit} 300 950 0 0 0.2 0.2 {}
+T {vbn diode, four units fed by four MPNB.
+nfet unit W 0.5 L 4: gm/ID 20.8 at
+100 nA/um (nfet tt), 50 nA a unit. The
+transconductor tail and MNSUB copy vbn
+into the sink limit, so the diode gets
+four units to halve its mismatch} 300 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 800 0 0 {name=MNOFF1
 W=0.42
 L=0.5
@@ -1182,7 +1185,7 @@ Its drain is cut while CE_EN is high,
 and g is pulled to VSS in power-down.
 Both are lvt, so that g stays low enough
 for MPVR to keep its 50 nA at 1.62 V} 3480 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 500 0 0 {name=MNPD[69:0]
+C {sky130_fd_pr/nfet_01v8.sym} 3400 500 0 0 {name=MNPD[59:0]
 W=0.5
 L=4
 nf=1
@@ -1220,9 +1223,9 @@ N 3420 600 3460 600 {}
 C {lab_pin.sym} 3460 600 0 1 {name=l69 lab=VSS}
 N 3420 630 3420 900 {}
 T {While CE_EN is low the follower holds
-vc against a 3.5 uA pull-down, so each
-wake-up starts from the same vc. 70 units
-run the follower at seven times the density
+vc against a 3.0 uA pull-down, so each
+wake-up starts from the same vc. 60 units
+run the follower at six times the density
 of MNFR, so vc starts far enough under vr
 that the windup of a recharge of the cell
 and CC ends near the settled level} 3480 440 0 0 0.2 0.2 {}
@@ -1244,7 +1247,7 @@ spiceprefix=X
 }
 N 3820 200 3860 200 {}
 C {lab_pin.sym} 3860 200 0 1 {name=l70 lab=VSS}
-N 3820 170 3820 -770 {}
+N 3820 170 3820 -650 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4100 200 0 0 {name=MTR
 W=2
 L=1
@@ -1307,7 +1310,15 @@ N 3920 380 3960 380 {}
 C {lab_pin.sym} 3960 380 0 1 {name=l77 lab=VSS}
 N 3920 410 3920 900 {}
 T {tail cut while CE_EN is low} 3700 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 -800 0 0 {name=MPD
+C {sky130_fd_pr/res_high_po_0p35.sym} 3820 -790 0 0 {name=RPD
+L=500
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+N 3820 -900 3820 -820 {}
+C {lab_pin.sym} 3800 -790 0 0 {name=l204 lab=VSS}
+N 3820 -760 3820 -710 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 -680 0 0 {name=MPD
 W=1
 L=1
 nf=1
@@ -1321,16 +1332,20 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 3820 -900 3820 -830 {}
-N 3780 -800 3780 -740 {}
-N 3780 -740 3820 -740 {}
-C {lab_pin.sym} 3780 -740 0 0 {name=l78 lab=pd}
-N 3780 -800 3780 -860 {}
-N 3780 -860 3940 -860 {}
-N 3940 -860 3940 -800 {}
-N 3820 -800 3860 -800 {}
-C {lab_pin.sym} 3860 -800 0 1 {name=l79 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3960 -800 0 0 {name=MPM
+N 3820 -680 3860 -680 {}
+C {lab_pin.sym} 3860 -680 0 1 {name=l79 lab=VDD}
+N 3780 -680 3780 -620 {}
+N 3780 -620 3820 -620 {}
+C {lab_pin.sym} 3780 -620 0 0 {name=l78 lab=pd}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3980 -790 0 0 {name=RPM[1:0]
+L=500
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+N 3980 -900 3980 -820 {}
+C {lab_pin.sym} 3960 -790 0 0 {name=l205 lab=VSS}
+N 3980 -760 3980 -710 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3960 -680 0 0 {name=MPM[1:0]
 W=1
 L=1
 nf=1
@@ -1344,17 +1359,21 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 3980 -900 3980 -830 {}
-N 3980 -800 4020 -800 {}
-C {lab_pin.sym} 4020 -800 0 1 {name=l80 lab=VDD}
-N 3980 -770 3980 500 {}
-T {1:1 PMOS mirror W 1 L 1:
-gm/ID 17 at 50 nA/um, L 1 (pfet tt)} 4040 -760 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3940 -680 0 0 {name=l206 lab=pd}
+N 3980 -680 4020 -680 {}
+C {lab_pin.sym} 4020 -680 0 1 {name=l80 lab=VDD}
+N 3980 -650 3980 500 {}
+T {1:2 PMOS mirror W 1 L 1 (gm/ID 17
+at 50 nA/um, pfet tt). Each unit sits
+on 500 um of res_high_po_0p35, 0.5
+Mohm, which drops 100 mV at the sink
+limit, three times nUT, so the ratio
+there follows the resistors} 4140 -880 0 0 0.2 0.2 {}
 N 3980 500 4540 500 {}
 C {lab_pin.sym} 3980 500 0 0 {name=l81 lab=d}
 C {sky130_fd_pr/nfet_01v8.sym} 4100 600 0 0 {name=MND
 W=0.42
-L=0.5
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1371,8 +1390,15 @@ N 4080 600 4080 540 {}
 N 4080 540 4120 540 {}
 N 4120 600 4160 600 {}
 C {lab_pin.sym} 4160 600 0 1 {name=l82 lab=VSS}
-N 4120 630 4120 900 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4240 600 0 0 {name=MNSUB
+N 4120 630 4120 670 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4120 700 0 0 {name=RND
+L=760
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4100 700 0 0 {name=l207 lab=VSS}
+N 4120 730 4120 900 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4240 600 0 0 {name=MNSUB[1:0]
 W=0.5
 L=4
 nf=1
@@ -1414,9 +1440,9 @@ C {capa.sym} 4480 530 0 0 {name=C7
 m=1
 value=3f}
 C {lab_pin.sym} 4480 560 0 1 {name=l87 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 4560 600 0 0 {name=MNO[21:0]
+C {sky130_fd_pr/nfet_01v8.sym} 4560 600 0 0 {name=MNO[10:0]
 W=0.42
-L=0.5
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1431,14 +1457,26 @@ spiceprefix=X
 N 4540 500 4540 600 {}
 N 4580 600 4620 600 {}
 C {lab_pin.sym} 4620 600 0 1 {name=l88 lab=VSS}
-N 4580 630 4580 900 {}
+N 4580 630 4580 670 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4580 700 0 0 {name=RNO[10:0]
+L=700
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4560 700 0 0 {name=l208 lab=VSS}
+N 4580 730 4580 900 {}
 N 4580 570 4580 300 {}
-T {output mirror 1:22 from MND, units W 0.42 L 0.5:
-gm/ID 23 at 100 nA/um, L 0.5 (nfet tt). MNSUB takes
-50 nA off the diode, which centres the pair: 10 nA
-to 1 uA in CE is 0.61 to 1.6 uA in the mirror and 78 to
-123 nA of the 200 nA on the x side. 22 units keep the
-d pole near 14 Mrad/s by hand. Sinks up to 3.3 uA} 3980 660 0 0 0.2 0.2 {}
+T {output mirror 1:11 from MND, units W 0.42 L 1,
+each on 700 um of res_high_po_0p35 (0.7 Mohm).
+At the sink limit a unit carries 300 nA and drops
+210 mV, six times nUT, so the sink limit follows
+the resistors rather than the thresholds of these
+small devices. RND is 60 um longer than a unit's
+resistor, which lifts the ratio to about 11.7 at
+the sink limit. MNSUB takes 100 nA off the diode,
+which centres the pair: 10 nA to 1 uA in CE is
+0.61 to 1.6 uA in the mirror and 78 to 123 nA of
+the 200 nA on the x side} 4660 600 0 0 0.2 0.2 {}
 T {MNDOFF holds the mirror off
 while CE_EN is low; C7 is a
 wire-load estimate} 4440 380 0 0 0.2 0.2 {}

@@ -523,3 +523,9 @@ unless it says otherwise, and its result is in the README's table of results.
        reaches IOUT.
      - None. The stretch row was already missed, and the model and the noise bench include the branch.
      - noise (output_noise, stretch), model (noise_pa_rms)
+   * - MM1
+     - serious
+     - At 1 uA, mismatch samples whose weak-inversion 1:22 sink mirror ran out under the reading left the
+       cell up to 223 mV off.
+     - Degenerated 1:2 and 1:11 mirrors, a four-unit vbn diode.
+     - mismatch (cell_potential_error_range), sink (ce_sink)

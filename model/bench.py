@@ -18,11 +18,13 @@ from measure import (MeasureError, check_log, copy_ratio, corner_frequency, outp
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
+# the sink bench's deck, a plain sign-off deck, gives the model its CE sink
+SINK_DECK = ROOT / "benches" / "sink.sp"
 # the simulator mode of the sign-off runs, which read the kit in HSPICE-compatible mode
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset num_threads=1\n"
 SETTLE_CDL = {"100p": 100e-12, "330p": 330e-12, "1n": 1e-9, "3.3n": 3.3e-9, "10n": 10e-9}
 CHECK_CURRENT = 100e-9
-RUNS = ("core_fit", "core_limits", "ctrl_limits", "macro")
+RUNS = ("core_fit", "core_limits", "ctrl_limits", "macro", "sink")
 
 
 def core_is_extracted(netlist):
@@ -34,9 +36,17 @@ def core_is_extracted(netlist):
     return not calls
 
 
-def run_deck(name, folder, header, netlist):
+def deck_text(name, header, netlist):
+    """A model deck with its includes filled in, or the sink bench's deck with them put after its title."""
+    if name == "sink":
+        title, _, body = SINK_DECK.read_text().partition("\n")
+        return f"{title}\n.include {header}\n.include {netlist}\n{body}"
     text = (DECKS / f"{name}.sp").read_text()
-    text = text.replace("$SIGNOFF_HEADER", header).replace("$SIGNOFF_NETLIST", netlist).replace("$ROOT", str(ROOT))
+    return text.replace("$SIGNOFF_HEADER", header).replace("$SIGNOFF_NETLIST", netlist).replace("$ROOT", str(ROOT))
+
+
+def run_deck(name, folder, header, netlist):
+    text = deck_text(name, header, netlist)
     run = folder / name
     run.mkdir(parents=True, exist_ok=True)
     (run / "run.sp").write_text(text)
@@ -56,8 +66,9 @@ def fit(corner, temp, extracted, runs):
     limits, _ = runs["core_limits"]
     macro, macro_log = runs["macro"]
     _, ctrl_log = runs["ctrl_limits"]
+    _, sink_log = runs["sink"]
     read_figures(core_log, ["core_iwe_na", "core_we_v"])
-    ctrl = read_figures(ctrl_log, ["ctrl_sink_ua", "ctrl_branch_pf", "ctrl_branch_kohm"])
+    ctrl = read_figures(ctrl_log, ["ctrl_branch_pf", "ctrl_branch_kohm"]) | read_figures(sink_log, ["sink_ua"])
     if min(ctrl.values()) <= 0:
         raise MeasureError("the control amplifier's sink or branch is not positive")
 
@@ -106,7 +117,7 @@ def fit(corner, temp, extracted, runs):
         leak_temp=leak["temp-sweep"], leak_we=leak["we_leak"],
         leak_out=np.vstack([leak["out_low_leak"], leak["out_high_leak"]]),
         recharge=float(np.interp(model.RECHARGE_LEVEL, recharge["v-sweep"], recharge["source"])),
-        sink=1e-6 * ctrl["ctrl_sink_ua"], branch_c=1e-12 * ctrl["ctrl_branch_pf"], branch_r=1e3 * ctrl["ctrl_branch_kohm"],
+        sink=1e-6 * ctrl["sink_ua"], branch_c=1e-12 * ctrl["ctrl_branch_pf"], branch_r=1e3 * ctrl["ctrl_branch_kohm"],
         regulation_hz=corner_frequency(core_ac["frequency"], core_ac["gain"]),
         settle_cdl=np.array(list(SETTLE_CDL.values())), settle_hz=np.array(settle_hz),
         noise_frequency=core_noise["frequency"], core_noise=core_noise["onoise_spectrum"] * 1e-9,

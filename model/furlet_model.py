@@ -61,7 +61,7 @@ class Parameters:
     leak_we: np.ndarray              # A, sourced out of WE in power-down at 1.0 V (core_limits.sp)
     leak_out: np.ndarray             # A, rows: out of IOUT in power-down at the two ends of PIN_RANGE (core_limits.sp)
     recharge: float                  # A, the sense array's current into WE at RECHARGE_LEVEL (core_limits.sp)
-    sink: float                      # A, the control amplifier's net CE sink with a relaxed cell (ctrl_limits.sp)
+    sink: float                      # A, the control amplifier's net CE sink with a relaxed cell (benches/sink.sp)
     branch_c: float                  # F, the compensation branch from CE to WE (ctrl_limits.sp)
     branch_r: float                  # ohm, its series resistance (ctrl_limits.sp)
     regulation_hz: float             # Hz, 3 dB corner of the core's IOUT/IWE at 100 nA (core_fit.sp)

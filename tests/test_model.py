@@ -269,6 +269,19 @@ def test_netlist_without_core_fails():
         bench.core_is_extracted(".subckt furlet_ctrl A B\n.ends\n")
 
 
+def test_sink_deck_gets_the_includes_after_its_title():
+    lines = bench.deck_text("sink", "/run/header.spice", "/run/cells.spice").splitlines()
+    assert lines[0] == bench.SINK_DECK.read_text().splitlines()[0]
+    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert not any("$SIGNOFF" in line for line in lines)
+
+
+def test_model_deck_gets_its_includes_in_place():
+    text = bench.deck_text("ctrl_limits", "/run/header.spice", "/run/cells.spice")
+    assert ".include /run/header.spice\n.include /run/cells.spice" in text
+    assert "$SIGNOFF" not in text
+
+
 def test_bench_without_environment_fails(monkeypatch):
     for name in ("SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
@@ -283,7 +296,7 @@ def test_transistor_errors_from_the_log():
 
 def empty_runs(folder, branch_pf):
     """Every deck's folder with nothing written, and one log that prints the figures fit() reads first."""
-    log = f"core_iwe_na = 100\ncore_we_v = 1.0\nctrl_sink_ua = 3.3\nctrl_branch_pf = {branch_pf}\nctrl_branch_kohm = 5\n"
+    log = f"core_iwe_na = 100\ncore_we_v = 1.0\nsink_ua = 3.3\nctrl_branch_pf = {branch_pf}\nctrl_branch_kohm = 5\n"
     for name in bench.RUNS:
         (folder / name).mkdir()
     return {name: (folder / name, log) for name in bench.RUNS}

@@ -1,4 +1,4 @@
-* model: the control amplifier's largest CE sink with the cell short of its set point, and its compensation branch
+* model: the control amplifier's compensation branch, powered down
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -9,17 +9,6 @@ rref vref_src vref 10k
 vset vset_src 0 0.5
 rset vset_src vset 10k
 
-* enabled, a relaxed cell: RE at WE, so the first stage is driven to its limit and CE is held at 0.5 V
-ven en_src 0 {vdd}
-ren en_src en 1k
-xbias vdd 0 en ib_ctrl ib_reg ib_mir furlet_bias
-rreg ib_reg vdd 1meg
-rmir ib_mir vdd 1meg
-xsink vdd 0 en en re vset we vref ce ib_ctrl we furlet_ctrl
-vwe we 0 1.0
-vre re 0 1.0
-vce ce 0 0.5
-
 * powered down: the branch alone between OUT and WE_COMP
 xoff vdd 0 0 0 re_off vset we_off vref ce_off ib_off we_comp furlet_ctrl
 rreoff re_off 0 1k
@@ -29,10 +18,7 @@ vcomp we_comp 0 1.0
 
 .control
 set num_threads=1
-save i(vce) i(vcomp)
-op
-let sink_ua = -1e6 * i(vce)
-echo "ctrl_sink_ua = $&sink_ua"
+save i(vcomp)
 
 * branch admittance: C from 1 kHz, its series resistance from 100 MHz
 ac lin 1 1k 1k

@@ -68,15 +68,25 @@ crossover of 1.4 Mrad/s.
 
 Second stage. x drives an NMOS pair (MTX, MTR, W 2 L 1) with a fixed 200 nA
 tail, referred to vr, the top of two diodes (MNVR1, MNVR2) at 50 nA. The x
-side feeds a 1:1 PMOS mirror (MPD, MPM) into MND, whose 1:22 mirror (MNO)
-sinks CE against the 600 nA class-A load (MPLD). MNSUB takes 50 nA off MND, so
-over the whole current range (10 nA to 1 uA in the cell, 0.61 to 1.6 uA in
+side feeds a 1:2 PMOS mirror (MPD, MPM) into MND, whose 1:11 mirror (MNO)
+sinks CE against the 600 nA class-A load (MPLD). MNSUB takes 100 nA off MND,
+so over the whole current range (10 nA to 1 uA in the cell, 0.61 to 1.6 uA in
 MNO) the pair runs between 78 and 123 nA of its 200 nA on the x side. The
 pair therefore stays near balance, and the 100 pF crossover moves by less
 than 6% over IWE at every corner (ctrl_loop), where the gm of a plain class-A
-sink would move 2.6:1 with its current. Gm comes out at 0.12 mS at tt. MNO can
-sink 3.3 uA, which recharges a relaxed 100 pF cell in about 12 us
-(ctrl_settle, tt).
+sink would move 2.6:1 with its current. Gm comes out at 0.12 mS at tt.
+
+Every device of the two mirrors has a unit resistor of res_high_po_0p35 in its
+source, 0.5 Mohm under MPD and each MPM unit and 0.7 Mohm under each MNO unit.
+At the sink limit, where the whole tail runs on the x side, they drop 100 mV
+and 210 mV, three and six times nUT, so the largest sink follows the resistors
+and not the thresholds of the small mirror devices. RND, under MND, is 60 um
+longer than a unit's resistor, which lifts the ratio at the sink limit to
+11.6. With a relaxed cell and CE at 0.5 V the block then sinks 2.86 uA net of
+the load at tt, 2.22 uA at ss_cold and 3.76 uA at ff_hot (sink bench without
+mismatch), about what the earlier 1:22 mirror gave halfway through a
+recharge. The vbn diode (MNB) is four units fed by four MPNB units, because
+the tail and MNSUB carry its mismatch into the sink limit.
 
 Loop. With CE a current output, V(RE) - V(WE) is the CE current times the
 impedance between the solution node and WE, whatever WE does, so the soft WE
@@ -127,8 +137,8 @@ While CE_EN is low the second stage is off: the tail is cut (MTSW), MND is
 held off (MNDOFF), and the load is cut in its drain (MPLDSW), so CE is high
 impedance and the load gate stays on IB. The integrator is held at one state.
 A follower (MNF, ten lvt units of MNFR) drives vc to the gate voltage g minus
-its own VGS, and MNFR sits between g and vr, so vc would land on vr. A 3.5 uA
-pull-down (MNPD, 70 units) runs the follower at seven times the density of
+its own VGS, and MNFR sits between g and vr, so vc would land on vr. A 3.0 uA
+pull-down (MNPD, 60 units) runs the follower at six times the density of
 MNFR, which puts vc well under vr. When CE_EN rises, the follower's drain
 (MPFSW) and the pull-down (MNPDSW) are cut, and the first stage, saturated by
 a relaxed cell, drives x up and MNO sinks its full current. The recharge winds
@@ -155,7 +165,7 @@ Precharge                       tt: settle, at READY    ss_cold                 
 40 units, lvt                   76.0 us, 1.88%          83.4 us, 0.90%          100 us, 2.37%
 50 units, lvt                   75.1 us, 1.57%          82.7 us, 0.88%          68.1 us, 1.96%
 60 units, lvt                   74.4 us, 1.32%          82.1 us, 1.11%          67.1 us, 1.64%
-70 units, lvt (built)           73.6 us, 1.02%          81.5 us, 1.31%          66.3 us, 1.29%
+70 units, lvt                   73.6 us, 1.02%          81.5 us, 1.31%          66.3 us, 1.29%
 ==============================  ======================  ======================  ======================
 
 The double layer still overshoots its set point by 1.5 to 4.9 mV at 100 nA,
@@ -240,14 +250,23 @@ RZ1 to RZ4             4 x 810 um           R = 3.2 Mohm for Gm 0.12 mS
 MC                     5 x W 40 L 20        C = 30 pF for R C of 97 us
 MTX, MTR               W 2 L 1              gm/ID 23.5 at 50 nA/um (nfet tt)
 MTT                    4 units              200 nA, fixed, keeps gm2 flat
-MND, MNO               W 0.42 L 0.5, 1:22   22 units keep the d pole near
-                                            14 Mrad/s (hand estimate)
-MNSUB                  1 unit               centres the pair on the range
+MNB, MPNB              4 units each         vbn diode at 200 nA, half the
+                                            mismatch of one unit in the tail
+                                            and MNSUB
+MPD, MPM               W 1 L 1, 1:2         gm/ID 17 at 50 nA/um (pfet tt);
+                                            larger units cost control margin
+                                            on the resistor cell
+RPD, RPM               3 x 500 um           0.5 Mohm, 100 mV at the sink limit
+MND, MNO               W 0.42 L 1, 1:11     11 units keep the d node light:
+                                            100 fF more there cost 17 degrees
+RNO                    11 x 700 um          0.7 Mohm, 210 mV at the sink limit
+RND                    760 um               ratio 11.6 at the sink limit
+MNSUB                  2 units              centres the pair on the range
 MPLD                   12 units             600 nA class-A load
 MNVR1, MNVR2           W 8 L 1              vr, 0.8 to 0.95 V over corners
 MNFR, MNF              W 1 L 1, 1:10, lvt   precharge follower, lvt for
                                             MPVR's headroom at 1.62 V
-MNPD                   70 units             3.5 uA pull-down while CE_EN is
+MNPD                   60 units             3.0 uA pull-down while CE_EN is
                                             low, sets the precharge level
 CC                     28 x MIM W 30 L 30   51 pF compensation branch
 RCZ                    res_high_po_0p35,    5 kohm, zero near 4 Mrad/s
@@ -395,10 +414,11 @@ tail 200 us after a step it reaches 2.56 mV at ss_cold (reading bench, five MC u
 smaller eps would shrink it, but sigma(eps) is about 1% from the tail units,
 and eps below zero brings back the latch, so about 3.5% was kept.
 
-The block draws 2.18 uA at tt, 0.6 uA over its 1.6 uA budget, because the
+The block drew 2.18 uA at tt, 0.6 uA over its 1.6 uA budget, because the
 fixed-tail transconductor costs its tail and its PMOS mirror and the
-level-shift followers 200 nA. The macro stays at 5.0 uA against 6 uA
-(supply, tt).
+level-shift followers 200 nA. The degenerated mirrors add about 0.23 uA more
+(the second MPM unit, the second MNSUB unit and three more vbn units), and
+the macro draws 5.25 uA against 6 uA (supply, tt, from 5.02 uA before).
 
 Failures met on the way
 -----------------------
@@ -460,9 +480,75 @@ Leak through the follower in power-down
 Output mirror pole at 1:44
    A 1:44 output mirror with a 150 nA tail gave more Gm for the same current,
    but MND then ran at 14 to 36 nA into 45 gates, and the worst margin fell
-   to 48.7 degrees (ctrl_loop, ss_cold, 100 pF, sizing netlist). The mirror is
-   now 1:22 with a 200 nA tail.
+   to 48.7 degrees (ctrl_loop, ss_cold, 100 pF, sizing netlist). The mirror
+   went to 1:22 with a 200 nA tail, and later to the degenerated 1:2 and 1:11
+   below.
 
 MOS capacitor size
    nfet W 40 L 25 has no model bin in the kit (lengths above 20 um are only
    binned for some widths), so the capacitor units are W 40 L 20.
+
+CE sink limit under mismatch
+   With the 1:22 mirror of W 0.42 L 0.5 units, the mismatch bench at 1 uA read
+   -148 mV at 3 sigma against 10 mV (30 samples, tt). Samples 4 and 29 sat at
+   -117 and -223 mV with x driven 853 mV above vr: their sink had run out under
+   the reading. The sink bench put the largest sink of 40 samples between 0.72
+   and 5.79 uA at tt, against 2.73 uA without mismatch. The mirrors run in
+   weak inversion, where a threshold step of nUT (35 mV) is a factor of e in
+   current, and the kit gives a W 0.42 L 0.5 nfet 12.8 mV of threshold sigma
+   (30 instances at tt), nearly twice what its area suggests. Splitting the
+   spread by stage (the sink bench with ``show m : id`` added, 40 samples, tt)
+   gave 34% sigma for MNO over MND, 14% for MPM over MPD, 7 to 10% for the tail
+   and MNSUB against vbn, and 6% for IB itself.
+
+   The d node takes no larger devices: 100 fF more at d took the control
+   margin on the resistor cell from 56.6 to 40.0 degrees at ff_hot (loop_resistive,
+   on a copy). MND and MNO three times wider and longer raised the lowest sink
+   only to 1.14 uA at tt and 0.78 uA at ss_cold. Source degeneration fixes the
+   ratio without loading d, because it lowers the gm of MND and the gate load of
+   MNO together. On the 1:22 mirror, 1 Mohm under each unit cut the MNO spread
+   from 34% to 8% for 2.3 degrees of the same margin, but 23 such resistors are
+   23 mm of res_high_po. A 1:2 PMOS mirror ahead of a 1:11 NMOS one keeps the
+   gain of 22 with half the NMOS units at twice the current, so 0.7 Mohm gives
+   210 mV and 12 resistors do. W 2 L 2 PMOS units cost 4 degrees at pd, so MPD
+   and MPM stay W 1 L 1 on 0.5 Mohm each. Tail units of W 1 L 8 matched better
+   but ran 20% above their W 0.5 L 4 reference at ss_cold, so the tail stays
+   on unit devices and the vbn diode went to four units instead.
+
+   The degenerated mirror has almost no output conductance. The 1:22 mirror's
+   sink rose from 2.11 uA at CE 0.5 V to 2.37 uA at 0.9 V (ss_cold), where most
+   of a recharge happens, and with a plain 1:11 mirror (2.05 uA, flat) the
+   1 uA wake-up at ss_cold took 102.9 us. The ratio at the sink limit and the
+   precharge were then set by every wake-up bench at the three corners
+   (``signoff sim`` on copies of this block's netlist, extracted core):
+
+   ==========================  ===============  ========  ==========  ========
+   Ratio, pull-down units      1 uA at ss_cold  10 nA     discharged  100 nA
+                               settle, READY    at READY  at READY    at READY
+   ==========================  ===============  ========  ==========  ========
+   1:22, 70 (run C)            94.0 us, 5.07%   16.0%     1.62%       1.31%
+   11.0, 70                    102.9 us, 105%   16.0%     1.75%       1.45%
+   11.6, 70                    94.4 us, 7.9%    19.5%     1.99%       1.64%
+   11.6, 60 (built)            94.5 us, 8.2%    20.4%     1.77%       1.50%
+   11.6, 85                    94.2 us, 7.6%    18.6%     2.27%       1.88%
+   12, 70                      92.0 us, 8.2%    21.2%     2.15%       1.70%
+   12, 55                      92.2 us, 8.9%    22.5%     1.80%       1.64%
+   13, 70                      84.2 us, 0.28%   28.9%     2.91%       1.78%
+   13, 55                      84.3 us, 0.31%   30.0%     2.58%       1.54%
+   ==========================  ===============  ========  ==========  ========
+
+   The READY columns are the worst over the corners (discharged: both starts).
+   A larger sink ends the 1 uA recharge before READY, but it also pulls WE
+   further down at the end of every recharge, and at 10 nA WE's return through
+   the core's 22 pF is what IOUT still carries at READY. The 1:22 mirror's
+   falling sink served both, and no flat sink does. Ratio 11.6 with 60 units
+   keeps every row that held, with the 1 uA wake-up at 94.5 us, and leaves two
+   open rows worse than before: the IOUT error at READY at 1 uA (8.2% against
+   5.07%) and at 10 nA (20.4% against 16.0%).
+
+   With the change, the sink bench gives 2.24 to 3.54 uA over its 30 samples at
+   tt (1.69 to 2.79 uA at ss_cold), and the mismatch bench 5.1, -4.1 and
+   -5.6 mV at 3 sigma at 10 nA, 100 nA and 1 uA (tt, 30 samples; -6.9 mV at
+   tt and -7.1 mV at ss_cold with 40 samples at 1 uA, x never more than 66 mV
+   above vr).
+

@@ -71,10 +71,13 @@ Parameters
    * - I_recharge
      - core_limits.sp: the core enabled with WE and WE_SENSE held from 0 to 0.95 V
      - current into WE at 0.9 V
-   * - I_sink, C_b, R_b
-     - ctrl_limits.sp: the control amplifier and the reference, enabled, with RE at WE (a relaxed cell) and
-       CE held at 0.5 V; and a second copy powered down, with an AC source on OUT and WE_COMP held
-     - the current into CE; C_b from the branch current at 1 kHz, R_b from its real part at 100 MHz
+   * - I_sink
+     - benches/sink.sp, the sink bench's own deck: the control amplifier and the reference, enabled, with
+       RE at WE (a relaxed cell) and CE held at 0.5 V
+     - the current into CE
+   * - C_b, R_b
+     - ctrl_limits.sp: the control amplifier powered down, with an AC source on OUT and WE_COMP held
+     - C_b from the branch current at 1 kHz, R_b from its real part at 100 MHz
    * - Systematic offset, gm of the control amplifier's devices
      - macro.sp: the whole macro at 100 nA, 100 pF, pin at 0.6 V, from a transient operating point that is
        checked for the working state
@@ -203,8 +206,9 @@ Records
 
 ``make model-records`` runs the bench at tt and 0, 27 and 70 C (``signoff sim ... --at temp=0,27,70``)
 and writes the three tables below with model/records.py, into build/model_records. The tables are from
-``make model-records`` in the work tree of commit 6ecdf90, with its parameters from the extracted core.
-The transfer table is the same to the digits shown as on commit 3e55917, before the compensation branch. model/plot.py draws the same
+``make model-records`` in the work tree of the commit that brought the degenerated output mirrors, with its
+parameters from the extracted core. The transfer table is the same to the digits shown as on commit 3e55917,
+before the compensation branch. model/plot.py draws the same
 tables as doc/model_transfer.png, doc/model_wakeup.png and doc/model_noise.png.
 
 Transfer error from the model, IOUT/IWE - 1 in %, every eighth row of the 81-point table (40 points a
@@ -301,7 +305,7 @@ decade). The copy ratio and output conductance come from the run at each tempera
 The error is positive everywhere and largest at 10 nA with the pin at 0.3 V, where the copy side's output
 conductance acts on the smallest current.
 
-Wake-up against Cdl at tt and 27 C, at 100 nA with the 51 pF branch and a charging current of 2.63 uA
+Wake-up against Cdl at tt and 27 C, at 100 nA with the 51 pF branch and a charging current of 2.76 uA
 (every fifth row of 21):
 
 .. list-table::
@@ -312,29 +316,29 @@ Wake-up against Cdl at tt and 27 C, at 100 nA with the 51 pF branch and a chargi
      - Settling (us)
      - EN to 2% (us)
    * - 100
-     - 28.7
-     - 14.2
-     - 67.9
+     - 27.3
+     - 14.1
+     - 66.4
    * - 316
-     - 69.9
-     - 19.8
-     - 115
+     - 66.5
+     - 19.6
+     - 111
    * - 1000
-     - 200
-     - 44.1
-     - 269
+     - 190
+     - 43.1
+     - 259
    * - 3162
-     - 612
-     - 122
-     - 759
+     - 582
+     - 120
+     - 727
    * - 10000
-     - 1914
-     - 299
-     - 2239
+     - 1821
+     - 296
+     - 2143
 
-The model's wake-up passes 100 us at about 250 pF, between the 200 and 251 pF rows of the full table,
-and READY at 89 us finds a cell above about 195 pF unsettled (an estimate from the model, not a run). The
-model reads 2 to 7 us short at 100 pF against the wakeup bench (see above).
+The model's wake-up passes 100 us at about 260 pF, between the 251 and 316 pF rows of the full table,
+and READY at 89 us finds a cell above about 210 pF unsettled (an estimate from the model, not a run). The
+model reads short at 100 pF against the wakeup bench (see above).
 
 IOUT noise density at 100 nA with 100 pF, tt and 27 C, in pA/rtHz, the cell path with the branch (every
 fifth row of 31):
@@ -364,16 +368,16 @@ fifth row of 31):
      - 1.35
    * - 100
      - 0.268
-     - 0.804
-     - 0.848
+     - 0.803
+     - 0.847
    * - 316
      - 0.223
-     - 0.554
-     - 0.597
+     - 0.549
+     - 0.593
    * - 1000
      - 0.244
-     - 0.57
-     - 0.62
+     - 0.547
+     - 0.599
 
 Planted fault
 -------------
