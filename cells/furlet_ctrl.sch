@@ -1475,7 +1475,7 @@ small devices. RND is 60 um longer than a unit's
 resistor, which lifts the ratio to about 11.7 at
 the sink limit. MNSUB takes 100 nA off the diode,
 which centres the pair: 10 nA to 1 uA in CE is
-0.61 to 1.6 uA in the mirror and 78 to 123 nA of
+0.61 to 1.6 uA in the mirror and 76 to 119 nA of
 the 200 nA on the x side} 4660 600 0 0 0.2 0.2 {}
 T {MNDOFF holds the mirror off
 while CE_EN is low; C7 is a

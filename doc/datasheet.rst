@@ -4,7 +4,7 @@ Furlet potentiostat macro
 Furlet is a potentiostat hard macro on SKY130 for an ingestible electrochemical sensor. It holds a
 three-electrode cell at the potential VREF - VSET and sources a 1:1 copy of the oxidising working-electrode
 current, 10 nA to 1 uA, into the IOUT pin. It runs from one 1.62 to 1.98 V supply on the 1.8 V devices over
-0 to 70 C, draws about 5 uA while it reads, and powers down between samples with every cell pin in high
+0 to 70 C, draws about 5.3 uA while it reads, and powers down between samples with every cell pin in high
 impedance. A small sequencer, clocked by the chip, wakes it to a settled reading at 100 nA within 100 us.
 
 Block diagram
@@ -26,7 +26,8 @@ The regulation amplifier (furlet_reg) holds WE near VREF through the PMOS sense 
 of the same size and with its own cascode on the same bias, mirrors the sense current into IOUT. The control
 amplifier (furlet_ctrl) senses both electrodes and compares V(WE) - V(RE) with VREF - VSET. Its first stage
 feeds an integrator (a series resistor and capacitor to ground), and its class-A output stage sinks the cell
-current from CE as a high-impedance current drive. A compensation branch inside the block, 51 pF of MIM
+current from CE as a high-impedance current drive. The output stage's current mirrors carry a resistor in
+each source, so the largest sink, which also recharges the cell at wake-up, holds under mismatch. A compensation branch inside the block, 51 pF of MIM
 capacitor in series with 5 kohm from CE to WE, sits across the cell. The CE current therefore always meets
 at least 51 pF, and the control loop crosses over near Gm/(Cdl + 51 pF) with a resistor dummy cell as well
 as with the specification's Randles cell.
@@ -105,12 +106,12 @@ the port gate hold with 446 ns of setup and 25 ns of hold margin. DELAY must be 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the ``.ci/run`` of commit 6ecdf90 on a fresh clone (run C), in which the core
+Every figure below comes from the ``.ci/run`` of commit 7ef183e on a fresh clone (run D), in which the core
 is its extracted netlist and the reference, the control amplifier and the sequencer are their schematics,
 with the sequencer's RTL in d_cosim or its mapped netlist as transistors. Min and max are over the corners
 tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low), and
 typ is tt. Mismatch figures are the mean plus and minus 3 sigma of 30 fixed-seed samples at tt. Figures
-marked M come from the model, fitted by the model bench of run C at each corner.
+marked M come from the model, fitted by the model bench of run D at each corner.
 
 ==========================================  ==============================  =======  =======  =======  =====  ====
 Parameter                                   Conditions                      Min      Typ      Max      Unit   Run
@@ -119,50 +120,54 @@ Supply, VDD and VCCD                                                        1.62
 Temperature                                                                 0        27       70       C
 WE current, oxidising                                                       0.01              1        uA
 IOUT pin voltage                                                            0.3               0.9      V
-Copy error, abs(IOUT/IWE - 1)               10 nA to 1 uA, IOUT 0.3 to                0.389    0.389    %      C
+Copy error, abs(IOUT/IWE - 1)               10 nA to 1 uA, IOUT 0.3 to                0.420    0.420    %      D
                                             0.9 V, mismatch excluded
-Copy error from 30 nA                       30 nA to 1 uA, same                       0.389    0.389    %      C
-Reading error, whole macro                  Faradaic steps of 100 nA,                 1.77     2.62     %      C
+Copy error from 30 nA                       30 nA to 1 uA, same                       0.420    0.420    %      D
+Reading error, whole macro                  Faradaic steps of 100 nA,                 1.66     2.40     %      D
                                             1 uA, 10 nA and 300 nA
-Gain error at 100 nA, 3 sigma               untrimmed                       -1.53              +1.57    %      C
-Cell-potential error, 3 sigma               100 nA, untrimmed               -4.80              +5.04    mV     C
-Cell-potential error after a step           end of each Faradaic step                 2.11     2.58     mV     C
-Wake-up, EN to IOUT within 2%               100 nA, relaxed 100 pF cell,    66.3     73.6     81.5     us     C
+Gain error at 100 nA, 3 sigma               untrimmed                       -1.78              +1.94    %      D
+Cell-potential error, 3 sigma               100 nA, untrimmed               -4.08              +3.79    mV     D
+Cell-potential error, 3 sigma               10 nA, untrimmed                -3.09              +5.12    mV     D
+Cell-potential error, 3 sigma               1 uA, untrimmed                 -5.57              +2.13    mV     D
+Cell-potential error after a step           end of each Faradaic step                 2.04     2.46     mV     D
+Wake-up, EN to IOUT within 2%               100 nA, relaxed 100 pF cell,    67.2     73.8     82.1     us     D
                                             DELAY = 2
-IOUT error from READY on                    100 nA, relaxed 100 pF cell     1.02     1.02     1.31     %      C
-Double-layer overshoot on wake-up           100 nA, relaxed 100 pF cell     1.47     3.98     4.86     mV     C
-Wake-up at 1 uA, EN to IOUT within 2%       relaxed 100 pF cell             60.4     74.9     94.0     us     C
-IOUT error from READY on at 1 uA            relaxed 100 pF cell             0.26     0.29     5.07     %      C
-Wake-up at 10 nA, EN to IOUT within 2%      relaxed 100 pF cell             178      209      213      us     C
-IOUT error from READY on at 10 nA           relaxed 100 pF cell             8.71     15.4     16.0     %      C
-Wake-up from discharged pins                pins and double layer at 0 V    65.2     74.5     83.5     us     C
+IOUT error from READY on                    100 nA, relaxed 100 pF cell     1.17     1.17     1.50     %      D
+Double-layer overshoot on wake-up           100 nA, relaxed 100 pF cell     2.01     4.68     5.67     mV     D
+Wake-up at 1 uA, EN to IOUT within 2%       relaxed 100 pF cell             60.9     74.2     94.5     us     D
+IOUT error from READY on at 1 uA            relaxed 100 pF cell             0.29     0.30     8.21     %      D
+Wake-up at 10 nA, EN to IOUT within 2%      relaxed 100 pF cell             185      219      224      us     D
+IOUT error from READY on at 10 nA           relaxed 100 pF cell             12.4     20.4     20.4     %      D
+Wake-up from discharged pins                pins and double layer at 0 V    66.3     76.1     85.6     us     D
                                             or at VDD
-Recharge current, CE sink                   cell short of its set point     2.11     2.73     3.65     uA     M
+Recharge current, CE sink                   cell short of its set point     2.22     2.86     3.76     uA     M
+Recharge current under mismatch             least and most of 30 samples    2.24              3.54     uA     D
+                                            at tt, cell short of set point
 Compensation branch, CE to WE               MIM capacitance                 45.0     50.9     57.1     pF     M
-Phase margin, control loop, worst           Cdl 100 pF to 10 nF, IWE        63.1     66.0              deg    C
+Phase margin, control loop, worst           Cdl 100 pF to 10 nF, IWE        61.1     64.2              deg    D
                                             10 nA to 1 uA
-Phase margin, regulation loop, worst        same grid                       60.7     62.9              deg    C
-Phase margin, control loop, worst           resistor dummy cell, 500 kohm   56.6     59.5              deg    C
+Phase margin, regulation loop, worst        same grid                       60.3     62.3              deg    D
+Phase margin, control loop, worst           resistor dummy cell, 500 kohm   55.5     58.1              deg    D
                                             to 50 Mohm
-Phase margin, regulation loop, worst        same resistor cells             56.1     56.9              deg    C
-Reference start-up to 5%                    from all off                    3.98     4.94     6.80     us     C
-Cell potential after a supply ramp or dip   1 ms ramp, 10 us dip to 0.9 V            0.14     0.40     mV     C
-Supply current, reading                     100 nA, VDD plus VCCD                    5.02              uA     C
-Supply current, power-down                  VDD plus VCCD                                     5.65     nA     C
+Phase margin, regulation loop, worst        same resistor cells             56.0     56.8              deg    D
+Reference start-up to 5%                    from all off                    3.96     4.87     6.78     us     D
+Cell potential after a supply ramp or dip   1 ms ramp, 10 us dip to 0.9 V            0.15     0.40     mV     D
+Supply current, reading                     100 nA, VDD plus VCCD                    5.25              uA     D
+Supply current, power-down                  VDD plus VCCD                                     6.72     nA     D
                                             (ff_hot only)
-Output noise, 1 Hz to 1 kHz                 100 nA, 100 pF, from .noise     23.8     24.4     24.8     pA     C
-Model against transistors                   copy error at 100 nA                      0.003    0.022    pp     C
+Output noise, 1 Hz to 1 kHz                 100 nA, 100 pF, from .noise     23.7     24.2     24.5     pA     D
+Model against transistors                   copy error at 100 nA                      0.003    0.022    pp     D
 Core area                                   furlet_core                              38354             um^2
 ==========================================  ==============================  =======  =======  =======  =====  ====
 
 The output noise misses the specification's 20 pA stretch target. The control amplifier's first stage sets
 it (doc/notes/furlet_ctrl.rst, section Noise). The wake-up at 10 nA, and at 1 uA the IOUT error at READY at
 ss_cold, miss their rows of the project's own; the section Wake-up against current below gives the reasons
-and the settling times. The reading error grew from under 0.1% before the compensation branch to 2.62%,
+and the settling times. The reading error grew from under 0.1% before the compensation branch to 2.40%,
 always at the end of the 10 nA step that follows the 1 uA step, because the branch's displacement current
 passes through the sense device while the integrator's tail settles.
 
-The sequencer, through the stock OpenROAD flow on sky130_fd_sc_hd with a 5% derate (run C):
+The sequencer, through the stock OpenROAD flow on sky130_fd_sc_hd with a 5% derate (run D):
 
 ==========================================  ==============  ==============
 Figure                                      Slow Liberty    Fast Liberty
@@ -173,7 +178,7 @@ Detailed-route violations                   0
 ==========================================  ==============  ==============
 
 The self-checking testbench found no failure against its reference model, and the reset test no unknown
-output on the RTL or on the mapped netlist (run C).
+output on the RTL or on the mapped netlist (run D).
 
 The slow view is ss_n40C_1v60 and the fast view ff_100C_1v95, which stops 30 mV short of the top of the
 supply range. CLK edges must be 1.5 ns or faster (20 to 80%), where the cell library's tables end, and
@@ -183,7 +188,7 @@ Typical curves
 --------------
 
 The curves below are drawn by the scripts in scripts/plots (``make datasheet-plots``) from the runs of
-run C. The core is its extracted netlist in each of them, and the other blocks are their schematics.
+run D. The core is its extracted netlist in each of them, and the other blocks are their schematics.
 
 .. image:: datasheet_transfer.png
 
@@ -194,8 +199,8 @@ potential settles adds to the copy side's output conductance and the leakage of 
 .. image:: datasheet_wakeup.png
 
 A wake-up at 100 nA after a 1 uA reading and a 1 ms sleep, with the 100 pF cell fully relaxed. The recharge
-starts at CE_EN, 25 us after EN, and carries the double layer 1.5 to 4.9 mV past its set point over the
-corners. The excess bleeds through Rct, and IOUT is within 2% 66 to 82 us after EN, 7 to 23 us before
+starts at CE_EN, 25 us after EN, and carries the double layer 2.0 to 5.7 mV past its set point over the
+corners. The excess bleeds through Rct, and IOUT is within 2% 67 to 82 us after EN, 7 to 22 us before
 READY.
 
 .. image:: datasheet_margins.png
@@ -222,14 +227,14 @@ Wake-up against current
 
 The recharge of a relaxed cell carries the double layer and the control amplifier's 51 pF branch, and its
 current is the CE sink less the reading's own current, so the wake-up depends on the current. With the
-relaxed 100 pF cell and DELAY = 2 at 1 MHz (READY at 89.0 us), run C gave:
+relaxed 100 pF cell and DELAY = 2 at 1 MHz (READY at 89.0 us), run D gave:
 
 =========  ==========================  ==========================  ==========================
 Current    tt: settle, error at READY  ss_cold                     ff_hot
 =========  ==========================  ==========================  ==========================
-10 nA      209 us, 15.4%               178 us, 16.0%               213 us, 8.71%
-100 nA     73.6 us, 1.02%              81.5 us, 1.31%              66.3 us, 1.29%
-1 uA       74.9 us, 0.29%              94.0 us, 5.07%              60.4 us, 0.26%
+10 nA      219 us, 20.4%               185 us, 19.7%               224 us, 12.4%
+100 nA     73.8 us, 1.17%              82.1 us, 1.44%              67.2 us, 1.50%
+1 uA       74.2 us, 0.30%              94.5 us, 8.21%              60.9 us, 0.29%
 =========  ==========================  ==========================  ==========================
 
 The error at READY is the worst of abs(IOUT/final - 1) from the READY edge to the end of the run.
@@ -237,9 +242,9 @@ The error at READY is the worst of abs(IOUT/final - 1) from the READY edge to th
 At 10 nA the reading is not settled at READY. The recharge burst of a few microamps passes through the
 sense array, and WE then settles by a few millivolts with a time constant of about 27 us at 10 nA (the
 core's 22 pF on WE over Kp gm_sense). That displacement current is copied into IOUT along with the cell's
-own, so a 10 nA reading should be taken about 220 us after EN, or after a longer DELAY. At 1 uA and
-ss_cold the recharge is slowest, because the reading's own 1 uA leaves about 1.1 uA of the sink for it,
-and IOUT is within 2% only at 94 us. Both stand in signoff/pending.
+own, so a 10 nA reading should be taken about 230 us after EN, or after a longer DELAY. At 1 uA and
+ss_cold the recharge is slowest, because the reading's own 1 uA leaves about 1.2 uA of the sink for it,
+and IOUT is within 2% only at 94.5 us. Both stand in signoff/pending.
 
 Wake-up against cell capacitance
 --------------------------------
@@ -247,10 +252,10 @@ Wake-up against cell capacitance
 A relaxed double layer and the 51 pF branch must be recharged to the cell potential before the loops can
 settle, and the control amplifier's CE sink, less the reading's own current, sets how long that takes. The
 model (model/furlet_model.py) takes the sink and the branch from a run of the control amplifier, and the
-loops' settling from AC runs of the macro at each Cdl. With 2.63 uA of charging current at tt and 100 nA,
-a 10 nF cell is settled about 2.2 ms after EN, and a cell above about 195 pF is not settled at READY
+loops' settling from AC runs of the macro at each Cdl. With 2.76 uA of charging current at tt and 100 nA,
+a 10 nF cell is settled about 2.1 ms after EN, and a cell above about 210 pF is not settled at READY
 (89 us), so the host must wait longer before it takes the reading (make model-records, doc/notes/model.rst;
-an estimate from the model, not a run). At 100 pF the model reads 2 to 7 us short against the wakeup
+an estimate from the model, not a run). At 100 pF the model reads 5 to 8 us short against the wakeup
 bench, because it leaves out the overshoot.
 
 .. image:: model_wakeup.png
@@ -258,14 +263,14 @@ bench, because it leaves out the overshoot.
 =========  ==============  ==============  ==========================
 Cdl        Recharge (us)   Settling (us)   EN to IOUT within 2% (us)
 =========  ==============  ==============  ==========================
-100 pF     28.7            14.2            67.9
-316 pF     69.9            19.8            115
-1 nF       200             44.1            269
-3.16 nF    612             122             759
-10 nF      1914            299             2239
+100 pF     27.3            14.1            66.4
+316 pF     66.5            19.6            111
+1 nF       190             43.1            259
+3.16 nF    582             120             727
+10 nF      1821            296             2143
 =========  ==============  ==============  ==========================
 
-Model at tt and 27 C at 100 nA with parameters from the extracted core (make model-records on commit 6ecdf90). The
+Model at tt and 27 C at 100 nA with parameters from the extracted core (make model-records on the tree of commit 7ef183e). The
 time from EN includes the 25 us bias wait.
 
 Operating point in a chip-level simulation
@@ -284,7 +289,7 @@ This skips the first Newton iteration, gmin stepping and source stepping, and ru
 20 us steps from all-off before the operating point is solved in full. No ``.nodeset`` is needed. A cell of
 10 nF relaxes through Rct for about 10 ms, so give it 60 ms in place of 5 ms. The op_sweep bench runs this
 recipe on resistor dummy cells at 20 values from 500 kohm to 50 Mohm at every corner, and every point
-lands within 1.81 mV of the 0.5 V cell potential with IOUT within 0.020% of IWE (run C).
+lands within 1.82 mV of the 0.5 V cell potential with IOUT within 0.020% of IWE (run D).
 
 Testing with a resistor dummy cell
 ----------------------------------
@@ -292,16 +297,16 @@ Testing with a resistor dummy cell
 A potentiostat is usually tested with a resistor in place of the cell: RE and CE joined at one node, and WE
 joined to it through the resistor. The macro is stable on such a cell, because the control amplifier's
 branch from CE to WE compensates the loop when the cell has no double layer. With the 2 pF of each pin,
-the loops hold these margins (loop_resistive, run C), and a transient kicked by 10 mV on VSET settles to
+the loops hold these margins (loop_resistive, run D), and a transient kicked by 10 mV on VSET settles to
 0.002 mV peak to peak or less over its last 100 us (resistive_tran, 20 ns longest step):
 
 ==========================  ================  ================  ================
 Resistor                    tt (deg)          ss_cold (deg)     ff_hot (deg)
 ==========================  ================  ================  ================
-500 kohm, control           62.0              66.1              58.2
-5 Mohm, control             59.5              61.5              56.6
-50 Mohm, control            61.3              62.5              59.2
-500 kohm, regulation        56.9              58.2              56.1
+500 kohm, control           59.0              62.5              55.6
+5 Mohm, control             58.1              59.7              55.5
+50 Mohm, control            60.4              61.3              58.5
+500 kohm, regulation        56.8              58.1              56.0
 5 Mohm, regulation          65.8              65.6              66.4
 50 Mohm, regulation         75.1              72.2              81.7
 ==========================  ================  ================  ================

@@ -9,7 +9,8 @@ devices with high ones, each of the last two at its corner's own supply and temp
 below is that run's output, from 2026-12-25, with the figures rounded to four digits. Every run gave
 its figures and no error. It was made with six capacitor units (36 pF) in the control amplifier's
 integrator; the integrator now has five (doc/notes/furlet_ctrl.rst), and the crossings have not been
-run again since, so the furlet_ctrl rows are the 36 pF design's. The core's rows are from its
+run again since, so the furlet_ctrl rows are the 36 pF design's, before the compensation branch and the
+degenerated sink mirrors. The core's rows are from its
 schematic as it was then, with wire-load estimates that have since been removed, not from its layout.
 
 The control amplifier's deck runs it against a stand-in for the core, so its rows show the amplifier's

@@ -71,10 +71,12 @@ tail, referred to vr, the top of two diodes (MNVR1, MNVR2) at 50 nA. The x
 side feeds a 1:2 PMOS mirror (MPD, MPM) into MND, whose 1:11 mirror (MNO)
 sinks CE against the 600 nA class-A load (MPLD). MNSUB takes 100 nA off MND,
 so over the whole current range (10 nA to 1 uA in the cell, 0.61 to 1.6 uA in
-MNO) the pair runs between 78 and 123 nA of its 200 nA on the x side. The
+MNO) the pair runs between 76 and 119 nA of its 200 nA on the x side. The
 pair therefore stays near balance, and the 100 pF crossover moves by less
 than 6% over IWE at every corner (ctrl_loop), where the gm of a plain class-A
-sink would move 2.6:1 with its current. Gm comes out at 0.12 mS at tt.
+sink would move 2.6:1 with its current. Gm came out at 0.12 mS at tt with the
+earlier 1:22 mirror (ctrl_loop), and the present gain of 2 times 11.6 raises it
+by about 5%.
 
 Every device of the two mirrors has a unit resistor of res_high_po_0p35 in its
 source, 0.5 Mohm under MPD and each MPM unit and 0.7 Mohm under each MNO unit.
@@ -83,10 +85,11 @@ and 210 mV, three and six times nUT, so the largest sink follows the resistors
 and not the thresholds of the small mirror devices. RND, under MND, is 60 um
 longer than a unit's resistor, which lifts the ratio at the sink limit to
 11.6. With a relaxed cell and CE at 0.5 V the block then sinks 2.86 uA net of
-the load at tt, 2.22 uA at ss_cold and 3.76 uA at ff_hot (sink bench without
-mismatch), about what the earlier 1:22 mirror gave halfway through a
-recharge. The vbn diode (MNB) is four units fed by four MPNB units, because
-the tail and MNSUB carry its mismatch into the sink limit.
+the load at tt, 2.22 uA at ss_cold and 3.76 uA at ff_hot (the model bench of
+run D, which runs the sink bench's deck without mismatch), about what the
+earlier 1:22 mirror gave halfway through a recharge. The vbn diode (MNB) is
+four units fed by four MPNB units, because the tail and MNSUB carry its
+mismatch into the sink limit.
 
 Loop. With CE a current output, V(RE) - V(WE) is the CE current times the
 impedance between the solution node and WE, whatever WE does, so the soft WE
@@ -167,6 +170,9 @@ Precharge                       tt: settle, at READY    ss_cold                 
 60 units, lvt                   74.4 us, 1.32%          82.1 us, 1.11%          67.1 us, 1.64%
 70 units, lvt                   73.6 us, 1.02%          81.5 us, 1.31%          66.3 us, 1.29%
 ==============================  ======================  ======================  ======================
+
+These rows are the 1:22 mirror's. With the degenerated mirrors the pull-down
+went to 60 units (section CE sink limit under mismatch).
 
 The double layer still overshoots its set point by 1.5 to 4.9 mV at 100 nA,
 so the recharge does not yet approach from below. Five attempts to make it
@@ -547,8 +553,9 @@ CE sink limit under mismatch
    5.07%) and at 10 nA (20.4% against 16.0%).
 
    With the change, the sink bench gives 2.24 to 3.54 uA over its 30 samples at
-   tt (1.69 to 2.79 uA at ss_cold), and the mismatch bench 5.1, -4.1 and
-   -5.6 mV at 3 sigma at 10 nA, 100 nA and 1 uA (tt, 30 samples; -6.9 mV at
-   tt and -7.1 mV at ss_cold with 40 samples at 1 uA, x never more than 66 mV
-   above vr).
+   tt, and the mismatch bench 5.1, -4.1 and -5.6 mV at 3 sigma at 10 nA, 100 nA
+   and 1 uA (run D, the ``.ci/run`` of commit 7ef183e). ``signoff sim`` on the
+   same tree gave 1.69 to 2.79 uA for the sink at ss_cold (30 samples), and at
+   1 uA -6.9 mV at tt and -7.1 mV at ss_cold with 40 samples, with x never more
+   than 66 mV above vr.
 

@@ -102,7 +102,7 @@ transistors' figure from the whole macro with its own reference, so the two are 
 Results at the three corners
 ----------------------------
 
-The model bench of run C (the ``.ci/run`` of commit 6ecdf90 on a fresh clone), core extracted, at each
+The model bench of run D (the ``.ci/run`` of commit 7ef183e on a fresh clone), core extracted, at each
 corner.
 
 .. list-table::
@@ -142,7 +142,7 @@ corner.
      - 4.0, 6.8
      - 5.4, 8.5
    * - systematic cell-potential error (mV)
-     - 0.14
+     - 0.15
      - -0.04
      - 0.40
    * - cell-potential error, 3 sigma (mV)
@@ -154,9 +154,9 @@ corner.
      - 4.55
      - 3.64
    * - I_sink (uA)
-     - 2.73
-     - 2.11
-     - 3.65
+     - 2.86
+     - 2.22
+     - 3.76
    * - C_b (pF)
      - 50.9
      - 57.1
@@ -166,29 +166,29 @@ corner.
      - 60.6
      - 52.1
    * - wake-up at 100 pF, 10 nA, 100 nA and 1 uA (us)
-     - 67.0, 67.9, 82.9
-     - 77.5, 79.2, 111
+     - 65.6, 66.4, 79.7
+     - 75.6, 77.1, 104
      - 58.5, 59.0, 66.0
    * - wake-up at 10 nF, 100 nA (us)
-     - 2239
-     - 2824
-     - 1741
+     - 2143
+     - 2686
+     - 1740
    * - IOUT noise 1 Hz to 1 kHz, model and transistors (pA)
+     - 23.8, 24.3
      - 24.0, 24.5
-     - 24.3, 24.8
-     - 23.4, 23.9
+     - 23.2, 23.8
 
 Where the model stands against other benches:
 
-- The 3 sigma cell-potential error of 5.6 to 6.0 mV lies close to the mismatch bench's 5.04 mV (30 samples,
-  tt, run C). With 30 samples the
+- The 3 sigma cell-potential error of 5.6 to 6.0 mV lies above the mismatch bench's 4.08 mV (30 samples,
+  tt, run D). With 30 samples the
   sample sigma is itself uncertain by about 13%, and the model's top-device gm for the stacks is an upper
   estimate outside weak inversion. The fold loads carry the largest share: their gm is 2.8 times that of
   an RE input device.
-- The wake-up at 100 pF and 100 nA, 67.9, 79.2 and 59.0 us, is 2 to 7 us under the wakeup bench's 73.6,
-  81.5 and 66.3 us (run C). The model leaves out the overshoot of 1.5 to 4.9 mV that bleeds through Rct.
-  At 1 uA it reads 111 us at ss_cold against the bench's 94.0 us, because the transistors' sink rises as
-  WE falls during the recharge. At 10 nA it reads 67 to 78 us, while the bench needs 178 to 213 us,
+- The wake-up at 100 pF and 100 nA, 66.4, 77.1 and 59.0 us, is 5 to 8 us under the wakeup bench's 73.8,
+  82.1 and 67.2 us (run D). The model leaves out the overshoot of 2.0 to 5.7 mV that bleeds through Rct.
+  At 1 uA it reads 104 us at ss_cold against the bench's 94.5 us; that gap was not examined. At 10 nA it
+  reads 58 to 76 us, while the bench needs 185 to 224 us,
   because it leaves out the settling of WE through the core's 22 pF (doc/notes/furlet_ctrl.rst).
 - The leakage figures are mostly ngspice's gmin: 1 pS across each of the four drain junctions of the
   cascode gives 3.2 pA on WE at 0.8 V of reverse bias. The junctions' own leakage adds about 1.5 pA at 70 C
@@ -196,7 +196,7 @@ Where the model stands against other benches:
   than WE, so it sources about 2.8 pA more at every temperature, which is 0.028% of the model's 0.061% at
   10 nA.
 - The model's noise is within 3% of the transistors' .noise of IOUT at every corner. The cell path,
-  branch included, carries 22.5 pA of the 24.0 pA at tt and the core's own noise 8.3 pA, so the output_noise stretch row is
+  branch included, carries 22.3 pA of the 23.8 pA at tt and the core's own noise 8.3 pA, so the output_noise stretch row is
   set by the noise of the cell potential, which the Randles cell turns into current (mostly through the
   1 Mohm Rct below 100 Hz and through Cdl above). The core's own noise fits a white floor of
   0.20 pA/rtHz with a flicker corner at 94 Hz (tt).

@@ -21,57 +21,52 @@ their schematics.
 
 ## Results
 
-The extracted column below is from the `.ci/run` of commit 6ecdf90 on a fresh clone with an empty HOME
-(run C), at tt, ss_cold and ff_hot; the mismatch rows use 30 fixed-seed samples at tt. In it the core
+The extracted column below is from the `.ci/run` of commit 7ef183e on a fresh clone with an empty HOME
+(run D), at tt, ss_cold and ff_hot; the mismatch rows use 30 fixed-seed samples at tt. In it the core
 (furlet_reg and furlet_mirror) is extracted from its layout by sign-off, and the reference, the control
-amplifier and the sequencer are their schematics. Its figures are those of the `.ci/run` of commit 3b1740e,
-which differs only in how sign-off reads the resistive_tran figure. The schematic column is from the
-`.ci/run` of commit 6c0af1e, every block from its schematic, before the core was drawn and before the
-control amplifier got its compensation branch and its lower precharge. doc/datasheet.rst gives the same
+amplifier and the sequencer are their schematics. The schematic column is from the `.ci/run` of commit
+6c0af1e, every block from its schematic, before the core was drawn and before the control amplifier got its
+compensation branch, its lower precharge and its degenerated sink mirrors. doc/datasheet.rst gives the same
 figures with their minimum, typical and maximum.
 
-Run C ended in exit 0, with `SIGNOFF OPEN` for signoff/furlet.toml (the three wake-up rows of
-signoff/pending) and `SIGNOFF PASS` for signoff/furlet_core.toml, and all 125 tests passed. It took 35.2
-minutes, over the 30 minutes that CI aims at. The supply bench is the last to finish, and its run at
-ff_hot took 20 minutes against 13 before the branch. The kit's MIM model puts sub-ohm metal and via
-resistances in series with each capacitor, which slows every transient of the macro: a `signoff sim` of
-the startup bench at ff_hot took 6.8 minutes with the branch as drawn and 2.1 minutes with an ideal 51 pF
-in its place. The wakeup_range, loop_resistive, resistive_tran and op_sweep benches add about 73 core
-minutes.
-The `.ci/run` of commit 2b59102, which moved two of the model's expressions into helpers, wrote the same
-values.csv to the last digit, ended in exit 0 and took 35.6 minutes.
+Run D ended in exit 0, with `SIGNOFF OPEN` for signoff/furlet.toml (35 of 38 spec items passed, and the
+three misses are the three wake-up rows of signoff/pending) and `SIGNOFF PASS` for
+signoff/furlet_core.toml, and all 127 tests passed. It took 19.8 minutes, against 35.2 minutes for the
+previous design's `.ci/run` of commit 6ecdf90 (run C); what made the difference was not examined.
 
-| Row | Limit | Schematic, 6c0af1e | Extracted core, run C | Where (extracted) | Bench | Status |
+| Row | Limit | Schematic, 6c0af1e | Extracted core, run D | Where (extracted) | Bench | Status |
 |---|---|---|---|---|---|---|
-| reading_tt | at most 3% | 0.12% | 1.77% | tt, end of the 10 nA step | reading | met |
-| reading | at most 3% | 0.22% (ss_cold) | 2.62% | ss_cold, end of the 10 nA step | reading | met |
-| cell_potential_step (own row) | at most 3 mV | 2.81 mV (ss_cold) | 2.58 mV | ss_cold (least 1.88, ff_hot) | reading | met |
-| transfer_error | at most 3% | 0.034% (ss_cold) | 0.389% | tt, IOUT at 0.9 V | transfer | met |
-| transfer_error_30n (stretch) | at most 2% | 0.034% (ss_cold) | 0.389% | tt, IOUT at 0.9 V | transfer | met |
-| cell_potential_error | within 10 mV, 3 sigma | 6.43 mV | 5.04 mV | tt | mismatch | met |
-| gain_error | within 4%, 3 sigma | 1.93% | 1.57% | tt | mismatch | met |
-| wakeup_time | at most 100 us | 76.1 us (ss_cold) | 81.5 us | ss_cold (66.3 at ff_hot) | wakeup | met |
-| ready_error (own row) | at most 2% | 0.41% (ss_cold) | 1.31% | ss_cold | wakeup | met |
-| wakeup_time_1u (own row) | at most 100 us | | 94.0 us | ss_cold (60.4 at ff_hot) | wakeup_range | met |
-| ready_error_1u (own row) | at most 2% | | 5.07% | ss_cold (0.26 at ff_hot) | wakeup_range | **open** |
-| wakeup_time_10n (own row) | at most 100 us | | 213 us | ff_hot (least 178, ss_cold) | wakeup_range | **open** |
-| ready_error_10n (own row) | at most 2% | | 16.0% | ss_cold (least 8.7, ff_hot) | wakeup_range | **open** |
-| wakeup_discharged_time (own row) | at most 100 us | 74.5 us (ss_cold) | 83.5 us | ss_cold, pins from VDD | wakeup_discharged | met |
-| wakeup_discharged_ready (own row) | at most 2% | 0.65% (ss_cold) | 1.62% | ss_cold, pins from VDD | wakeup_discharged | met |
-| phase_margin_control | at least 45 deg | 55.4 deg (ff_hot, 100 pF, 1 uA) | 63.1 deg | ff_hot, 100 pF, 1 uA (63 points) | loop | met |
-| phase_margin_regulation | at least 45 deg | 58.2 deg (ff_hot, 100 pF, 1 uA) | 60.7 deg | ff_hot, 100 pF, 1 uA (63 points) | loop | met |
-| phase_margin_control_resistive (own row) | at least 45 deg | | 56.6 deg | ff_hot, 5 Mohm (9 points) | loop_resistive | met |
-| phase_margin_regulation_resistive (own row) | at least 45 deg | | 56.1 deg | ff_hot, 500 kohm (9 points) | loop_resistive | met |
-| resistive_ringing (own row) | at most 1 mV | | 0.0019 mV | ss_cold 500 kohm and ff_hot 50 Mohm | resistive_tran | met |
-| op_sweep_cell (own row) | at most 3 mV | | 1.81 mV | ff_hot (20 resistor cells) | op_sweep | met |
+| reading_tt | at most 3% | 0.12% | 1.66% | tt, end of the 10 nA step | reading | met |
+| reading | at most 3% | 0.22% (ss_cold) | 2.40% | ss_cold, end of the 10 nA step | reading | met |
+| cell_potential_step (own row) | at most 3 mV | 2.81 mV (ss_cold) | 2.46 mV | ss_cold (least 1.87, ff_hot) | reading | met |
+| transfer_error | at most 3% | 0.034% (ss_cold) | 0.420% | tt, IOUT at 0.9 V | transfer | met |
+| transfer_error_30n (stretch) | at most 2% | 0.034% (ss_cold) | 0.420% | tt, IOUT at 0.9 V | transfer | met |
+| cell_potential_error | within 10 mV, 3 sigma | 6.43 mV | 4.08 mV | tt, 100 nA | mismatch | met |
+| cell_potential_error_range | within 10 mV, 3 sigma | | 5.57 mV | tt, 1 uA (5.12 mV at 10 nA) | mismatch | met |
+| gain_error | within 4%, 3 sigma | 1.93% | 1.94% | tt | mismatch | met |
+| ce_sink (own row) | at least 1.5 uA, every sample | | 2.24 uA | tt, least of 30 samples | sink | met |
+| wakeup_time | at most 100 us | 76.1 us (ss_cold) | 82.1 us | ss_cold (67.2 at ff_hot) | wakeup | met |
+| ready_error (own row) | at most 2% | 0.41% (ss_cold) | 1.50% | ff_hot | wakeup | met |
+| wakeup_time_1u (own row) | at most 100 us | | 94.5 us | ss_cold (60.9 at ff_hot) | wakeup_range | met |
+| ready_error_1u (own row) | at most 2% | | 8.21% | ss_cold (0.29 at ff_hot) | wakeup_range | **open** |
+| wakeup_time_10n (own row) | at most 100 us | | 224 us | ff_hot (least 185, ss_cold) | wakeup_range | **open** |
+| ready_error_10n (own row) | at most 2% | | 20.4% | tt (least 12.4, ff_hot) | wakeup_range | **open** |
+| wakeup_discharged_time (own row) | at most 100 us | 74.5 us (ss_cold) | 85.6 us | ss_cold, pins from VDD | wakeup_discharged | met |
+| wakeup_discharged_ready (own row) | at most 2% | 0.65% (ss_cold) | 1.77% | ss_cold, pins from VDD | wakeup_discharged | met |
+| phase_margin_control | at least 45 deg | 55.4 deg (ff_hot, 100 pF, 1 uA) | 61.1 deg | ff_hot, 100 pF, 1 uA (63 points) | loop | met |
+| phase_margin_regulation | at least 45 deg | 58.2 deg (ff_hot, 100 pF, 1 uA) | 60.3 deg | ff_hot, 100 pF, 1 uA (63 points) | loop | met |
+| phase_margin_control_resistive (own row) | at least 45 deg | | 55.5 deg | ff_hot, 5 Mohm (9 points) | loop_resistive | met |
+| phase_margin_regulation_resistive (own row) | at least 45 deg | | 56.0 deg | ff_hot, 500 kohm (9 points) | loop_resistive | met |
+| resistive_ringing (own row) | at most 1 mV | | 0.0019 mV | ff_hot, 50 Mohm | resistive_tran | met |
+| op_sweep_cell (own row) | at most 3 mV | | 1.82 mV | ff_hot (20 resistor cells) | op_sweep | met |
 | op_sweep_copy (own row) | at most 1% | | 0.020% | ff_hot (20 resistor cells) | op_sweep | met |
-| reference_startup | at most 20 us | 6.79 us (ss_cold) | 6.80 us | ss_cold | startup | met |
+| reference_startup | at most 20 us | 6.79 us (ss_cold) | 6.78 us | ss_cold | startup | met |
 | restart_cell_potential (own row) | at most 3 mV | 0.54 mV (ff_hot) | 0.40 mV | ff_hot | startup | met |
 | restart_output (own row) | at most 3% | 0.0032% (ss_cold) | 0.0039% | ss_cold | startup | met |
-| collapse_recovery (own row) | at most 3 mV | 0.79 mV (ss_cold) | 1.00 mV | ss_cold | collapse | met |
-| active_current | at most 6 uA | 5.00 uA | 5.02 uA | tt | supply | met |
-| powerdown_current | at most 50 nA | 4.04 nA | 5.65 nA | ff_hot | supply | met |
-| output_noise (stretch) | at most 20 pA | 25.2 pA (ss_cold) | 24.8 pA | ss_cold (least 23.8, ff_hot) | noise | **open** |
+| collapse_recovery (own row) | at most 3 mV | 0.79 mV (ss_cold) | 0.99 mV | ss_cold | collapse | met |
+| active_current | at most 6 uA | 5.00 uA | 5.25 uA | tt | supply | met |
+| powerdown_current | at most 50 nA | 4.04 nA | 6.72 nA | ff_hot | supply | met |
+| output_noise (stretch) | at most 20 pA | 25.2 pA (ss_cold) | 24.5 pA | ss_cold (least 23.7, ff_hot) | noise | **open** |
 | model_agreement | at most 0.5 pp | | 0.022 pp | ff_hot | model | met |
 | model_copy_ratio (own row) | at most 0.5% | | 0.021% | ff_hot | model | met |
 | sequencer_bench | no failure | | 0 | RTL in Icarus | sequencer | met |
@@ -82,7 +77,7 @@ values.csv to the last digit, ended in exit 0 and took 35.6 minutes.
 
 The compensation branch costs the reading and transfer rows part of their margin. Its displacement current
 passes through the sense device while the cell potential settles, and after the reading bench's step from
-1 uA to 10 nA the integrator's tail no longer cancels against the Rct current, so IOUT is still 2.6% low
+1 uA to 10 nA the integrator's tail no longer cancels against the Rct current, so IOUT is still 2.4% low
 300 us later at ss_cold (design review, TR4). The three open wake-up rows stand in signoff/pending with
 their reasons. The model bench's figures come from the model fitted to block runs of the same corner, and
 the model's records over current, temperature and Cdl are in doc/notes/model.rst. Sign-off notes that the
@@ -90,7 +85,7 @@ mismatch, loop, noise and op_sweep benches reach their operating points through 
 fallback; each of them checks that it landed in the working state (cell potential, WE current, supply
 current) and fails otherwise.
 
-The drawn core alone (signoff/furlet_core.toml, run C): no DRC error, an LVS match, a transfer error of
+The drawn core alone (signoff/furlet_core.toml, run D): no DRC error, an LVS match, a transfer error of
 at most 0.160% (ff_hot, IOUT at 0.3 V) on its extracted netlist, and both planted layout faults caught by
 LVS; the block is 200.8 by 191 um (38354 um^2). Of the four planted faults of signoff/furlet.toml and
 signoff/furlet_core.toml, a copy unit drawn narrow is caught by the model bench's own row, the DELAY clamp
@@ -102,6 +97,14 @@ between two current sources, and a first stage whose common-mode gain could go n
 fail and let 4 of 30 mismatch samples latch. doc/notes/furlet_top.rst and doc/notes/furlet_ctrl.rst record
 both attempts, and doc/notes/crossings.rst the block decks at the crossings of the ranges. signoff/pending
 lists every open item with its reason.
+
+The control amplifier's class-A sink runs its current mirrors in weak inversion, where the threshold
+mismatch of small devices spread the largest sink of the first design over a factor of eight, and samples
+whose sink ran out under 1 uA left the cell up to 223 mV off. Every mirror device now has a resistor in its
+source, the mismatch bench runs at 10 nA and 1 uA besides 100 nA, and the sink bench holds each of its 30
+samples above 1.5 uA (2.24 uA at least, run D). The flat sink costs two open rows: the IOUT error at READY
+grew from 5.07 to 8.21% at 1 uA and from 16.0 to 20.4% at 10 nA (doc/notes/furlet_ctrl.rst, CE sink limit
+under mismatch).
 
 The control amplifier is not the Miller-compensated two-stage amplifier that the specification names.
 That form drives CE as a voltage, and was built first: it gave 24.8 degrees at 10 nA and 10 nF, because a
