@@ -8,6 +8,7 @@ import common
 import waves
 
 WAKE_US = 1205.53
+FINAL_US = 1950 - WAKE_US     # the bench's final window, 1950 to 2000 us
 
 
 def trace(table, name, start):
@@ -24,7 +25,7 @@ def main():
     for corner, table in tables.items():
         start = (WAKE_US - 10) * 1e-6
         time, iout = trace(table, "i(viout)", start)
-        final = np.mean(iout[time > 250])
+        final = np.mean(iout[time > FINAL_US])
         if not np.isfinite(final) or final <= 0:
             raise SystemExit(f"no settled IOUT at {corner}")
         time, layer = trace(table, "v(xcell.interface)", start)
