@@ -30,10 +30,10 @@ von on 0 pwl(0 0 5.53u 0 5.54u 1)
 vifar ifar 0 pwl(0 0 5.53u 0 5.54u 0.1)
 
 * every cell node and pin at the same level, 0 V or VDD, with the double layer and the control
-* amplifier's CE to WE branch discharged
+* amplifier's CE to WE branch discharged on both sides of its switch
 .ic v(we)={start * vdd} v(we_pin)={start * vdd} v(re)={start * vdd} v(ce)={start * vdd}
 + v(xcell.interface)={start * vdd} v(xcell.solution)={start * vdd} v(xcell.layer)={start * vdd}
-+ v(xdut.xctrl.cz)={start * vdd}
++ v(xdut.xctrl.cz)={start * vdd} v(xdut.xctrl.cs)={start * vdd}
 
 .csparam vccd_level={vccd}
 

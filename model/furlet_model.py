@@ -147,8 +147,12 @@ def charging_current(parameters, current=WAKE_CURRENT):
 
 
 def recharge_time(parameters, cdl, current=WAKE_CURRENT):
-    """The relaxed double layer and branch charged back to the cell potential."""
-    return (np.asarray(cdl) + parameters.branch_c) * CELL_POTENTIAL / charging_current(parameters, current)
+    """The relaxed double layer charged back to the cell potential.
+
+    The branch is cut from CE through the sleep and keeps its charge. At CE_EN it shares that charge with the
+    double layer, so the sink still has to bring Cdl times the cell potential, and nothing for the branch.
+    """
+    return np.asarray(cdl) * CELL_POTENTIAL / charging_current(parameters, current)
 
 
 def settle_time(parameters, cdl):

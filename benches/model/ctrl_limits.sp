@@ -1,4 +1,4 @@
-* model: the control amplifier's compensation branch, powered down
+* model: the control amplifier's compensation branch, with the bias off
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -9,8 +9,8 @@ rref vref_src vref 10k
 vset vset_src 0 0.5
 rset vset_src vset 10k
 
-* powered down: the branch alone between OUT and WE_COMP
-xoff vdd 0 0 0 re_off vset we_off vref ce_off ib_off we_comp furlet_ctrl
+* bias off and CE_EN high, so the branch switch is closed and the branch alone sits between OUT and WE_COMP
+xoff vdd 0 0 vdd re_off vset we_off vref ce_off ib_off we_comp furlet_ctrl
 rreoff re_off 0 1k
 vweoff we_off 0 1.0
 vceoff ce_off 0 dc 0.5 ac 1
