@@ -30,7 +30,8 @@ current from CE as a high-impedance current drive. The output stage's current mi
 each source, so the largest sink, which also recharges the cell at wake-up, holds under mismatch. A compensation branch inside the block, 51 pF of MIM
 capacitor in series with 5 kohm from CE to WE, sits across the cell. The CE current therefore always meets
 at least 51 pF, and the control loop crosses over near Gm/(Cdl + 51 pF) with a resistor dummy cell as well
-as with the specification's Randles cell.
+as with the specification's Randles cell. A switch cuts the branch from CE while CE_EN is low, so the branch
+keeps the cell potential through a sleep and a wake-up has only the double layer to recharge.
 
 The control amplifier is not Miller-compensated in the form that the specification names. A two-stage
 amplifier with a Miller capacitor drives CE as a voltage, and was built first. It gave 24.8 degrees at
@@ -106,12 +107,12 @@ the port gate hold with 446 ns of setup and 25 ns of hold margin. DELAY must be 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the ``.ci/run`` of commit 7ef183e on a fresh clone (run D), in which the core
+Every figure below comes from the ``.ci/run`` of commit 2383679 on a fresh clone (run E), in which the core
 is its extracted netlist and the reference, the control amplifier and the sequencer are their schematics,
 with the sequencer's RTL in d_cosim or its mapped netlist as transistors. Min and max are over the corners
 tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low), and
 typ is tt. Mismatch figures are the mean plus and minus 3 sigma of 30 fixed-seed samples at tt. Figures
-marked M come from the model, fitted by the model bench of run D at each corner.
+marked M come from the model, fitted by the model bench of run E at each corner.
 
 ==========================================  ==============================  =======  =======  =======  =====  ====
 Parameter                                   Conditions                      Min      Typ      Max      Unit   Run
@@ -120,54 +121,56 @@ Supply, VDD and VCCD                                                        1.62
 Temperature                                                                 0        27       70       C
 WE current, oxidising                                                       0.01              1        uA
 IOUT pin voltage                                                            0.3               0.9      V
-Copy error, abs(IOUT/IWE - 1)               10 nA to 1 uA, IOUT 0.3 to                0.420    0.420    %      D
+Copy error, abs(IOUT/IWE - 1)               10 nA to 1 uA, IOUT 0.3 to                0.071    0.330    %      E
                                             0.9 V, mismatch excluded
-Copy error from 30 nA                       30 nA to 1 uA, same                       0.420    0.420    %      D
-Reading error, whole macro                  Faradaic steps of 100 nA,                 1.66     2.40     %      D
+Copy error from 30 nA                       30 nA to 1 uA, same                       0.071    0.330    %      E
+Reading error, whole macro                  Faradaic steps of 100 nA,                 1.64     2.37     %      E
                                             1 uA, 10 nA and 300 nA
-Gain error at 100 nA, 3 sigma               untrimmed                       -1.78              +1.94    %      D
-Cell-potential error, 3 sigma               100 nA, untrimmed               -4.08              +3.79    mV     D
-Cell-potential error, 3 sigma               10 nA, untrimmed                -3.09              +5.12    mV     D
-Cell-potential error, 3 sigma               1 uA, untrimmed                 -5.57              +2.13    mV     D
-Cell-potential error after a step           end of each Faradaic step                 2.04     2.46     mV     D
-Wake-up, EN to IOUT within 2%               100 nA, relaxed 100 pF cell,    67.2     73.8     82.1     us     D
+Gain error at 100 nA, 3 sigma               untrimmed                       -2.04              +2.12    %      E
+Cell-potential error, 3 sigma               100 nA, untrimmed               -4.26              +3.96    mV     E
+Cell-potential error, 3 sigma               10 nA, untrimmed                -3.28              +5.30    mV     E
+Cell-potential error, 3 sigma               1 uA, untrimmed                 -5.72              +2.32    mV     E
+Cell-potential error after a step           end of each Faradaic step                 2.08     2.53     mV     E
+Wake-up, EN to IOUT within 2%               100 nA, relaxed 100 pF cell,    62.7     67.6     84.1     us     E
                                             DELAY = 2
-IOUT error from READY on                    100 nA, relaxed 100 pF cell     1.17     1.17     1.50     %      D
-Double-layer overshoot on wake-up           100 nA, relaxed 100 pF cell     2.01     4.68     5.67     mV     D
-Wake-up at 1 uA, EN to IOUT within 2%       relaxed 100 pF cell             60.9     74.2     94.5     us     D
-IOUT error from READY on at 1 uA            relaxed 100 pF cell             0.29     0.30     8.21     %      D
-Wake-up at 10 nA, EN to IOUT within 2%      relaxed 100 pF cell             185      219      224      us     D
-IOUT error from READY on at 10 nA           relaxed 100 pF cell             12.4     20.4     20.4     %      D
-Wake-up from discharged pins                pins and double layer at 0 V    66.3     76.1     85.6     us     D
+Wake-up at the supply and temperature       same, 1.62 and 1.98 V with 0    62.7              84.1     us     E
+crossings                                   and 70 C at each corner
+IOUT error from READY on                    100 nA, relaxed 100 pF cell     0.39     0.39     1.15     %      E
+Double-layer overshoot on wake-up           100 nA, relaxed 100 pF cell     0.00     2.14     3.95     mV     E
+Wake-up at 1 uA, EN to IOUT within 2%       relaxed 100 pF cell             49.9     58.1     70.3     us     E
+IOUT error from READY on at 1 uA            relaxed 100 pF cell             0.004    0.004    0.08     %      E
+Wake-up at 10 nA, EN to IOUT within 2%      relaxed 100 pF cell             142      187      247      us     E
+IOUT error from READY on at 10 nA           relaxed 100 pF cell             11.6     18.8     18.8     %      E
+Wake-up from discharged pins                pins and double layer at 0 V    66.5     76.5     86.3     us     E
                                             or at VDD
 Recharge current, CE sink                   cell short of its set point     2.22     2.86     3.76     uA     M
-Recharge current under mismatch             least and most of 30 samples    2.24              3.54     uA     D
+Recharge current under mismatch             least and most of 30 samples    2.24              3.54     uA     E
                                             at tt, cell short of set point
 Compensation branch, CE to WE               MIM capacitance                 45.0     50.9     57.1     pF     M
-Phase margin, control loop, worst           Cdl 100 pF to 10 nF, IWE        61.1     64.2              deg    D
+Phase margin, control loop, worst           Cdl 100 pF to 10 nF, IWE        61.3     64.4              deg    E
                                             10 nA to 1 uA
-Phase margin, regulation loop, worst        same grid                       60.3     62.3              deg    D
-Phase margin, control loop, worst           resistor dummy cell, 500 kohm   55.5     58.1              deg    D
+Phase margin, regulation loop, worst        same grid                       60.3     62.3              deg    E
+Phase margin, control loop, worst           resistor dummy cell, 500 kohm   56.7     59.4              deg    E
                                             to 50 Mohm
-Phase margin, regulation loop, worst        same resistor cells             56.0     56.8              deg    D
-Reference start-up to 5%                    from all off                    3.96     4.87     6.78     us     D
-Cell potential after a supply ramp or dip   1 ms ramp, 10 us dip to 0.9 V            0.15     0.40     mV     D
-Supply current, reading                     100 nA, VDD plus VCCD                    5.25              uA     D
-Supply current, power-down                  VDD plus VCCD                                     6.72     nA     D
+Phase margin, regulation loop, worst        same resistor cells             56.2     56.9              deg    E
+Reference start-up to 5%                    from all off                    3.97     4.86     6.76     us     E
+Cell potential after a supply ramp or dip   1 ms ramp, 10 us dip to 0.9 V            0.15     0.40     mV     E
+Supply current, reading                     100 nA, VDD plus VCCD                    5.25              uA     E
+Supply current, power-down                  VDD plus VCCD                                     6.14     nA     E
                                             (ff_hot only)
-Output noise, 1 Hz to 1 kHz                 100 nA, 100 pF, from .noise     23.7     24.2     24.5     pA     D
-Model against transistors                   copy error at 100 nA                      0.003    0.022    pp     D
+Output noise, 1 Hz to 1 kHz                 100 nA, 100 pF, from .noise     23.7     24.2     24.5     pA     E
+Model against transistors                   copy error at 100 nA                      0.003    0.022    pp     E
 Core area                                   furlet_core                              38354             um^2
 ==========================================  ==============================  =======  =======  =======  =====  ====
 
 The output noise misses the specification's 20 pA stretch target. The control amplifier's first stage sets
-it (doc/notes/furlet_ctrl.rst, section Noise). The wake-up at 10 nA, and at 1 uA the IOUT error at READY at
-ss_cold, miss their rows of the project's own; the section Wake-up against current below gives the reasons
-and the settling times. The reading error grew from under 0.1% before the compensation branch to 2.40%,
+it (doc/notes/furlet_ctrl.rst, section Noise). The wake-up at 10 nA misses its rows of the project's own; the
+section Wake-up against current below gives the reason and the settling times. The reading error grew from
+under 0.1% before the compensation branch to 2.37%,
 always at the end of the 10 nA step that follows the 1 uA step, because the branch's displacement current
 passes through the sense device while the integrator's tail settles.
 
-The sequencer, through the stock OpenROAD flow on sky130_fd_sc_hd with a 5% derate (run D):
+The sequencer, through the stock OpenROAD flow on sky130_fd_sc_hd with a 5% derate (run E):
 
 ==========================================  ==============  ==============
 Figure                                      Slow Liberty    Fast Liberty
@@ -178,7 +181,7 @@ Detailed-route violations                   0
 ==========================================  ==============  ==============
 
 The self-checking testbench found no failure against its reference model, and the reset test no unknown
-output on the RTL or on the mapped netlist (run D).
+output on the RTL or on the mapped netlist (run E).
 
 The slow view is ss_n40C_1v60 and the fast view ff_100C_1v95, which stops 30 mV short of the top of the
 supply range. CLK edges must be 1.5 ns or faster (20 to 80%), where the cell library's tables end, and
@@ -188,7 +191,7 @@ Typical curves
 --------------
 
 The curves below are drawn by the scripts in scripts/plots (``make datasheet-plots``) from the runs of
-run D. The core is its extracted netlist in each of them, and the other blocks are their schematics.
+run E. The core is its extracted netlist in each of them, and the other blocks are their schematics.
 
 .. image:: datasheet_transfer.png
 
@@ -198,10 +201,13 @@ potential settles adds to the copy side's output conductance and the leakage of 
 
 .. image:: datasheet_wakeup.png
 
-A wake-up at 100 nA after a 1 uA reading and a 1 ms sleep, with the 100 pF cell fully relaxed. The recharge
-starts at CE_EN, 25 us after EN, and carries the double layer 2.0 to 5.7 mV past its set point over the
-corners. The excess bleeds through Rct, and IOUT is within 2% 67 to 82 us after EN, 7 to 22 us before
-READY.
+A wake-up at 100 nA after a 1 uA reading and a 1 ms sleep, with the 100 pF cell fully relaxed. At CE_EN,
+25 us after EN, the branch shares its held charge with the double layer, which steps to about 0.2 V, and
+the CE sink brings the rest. The recharge carries the double layer up to 3.9 mV past its set point at
+ff_hot and not past it at ss_cold, and IOUT is within 2% 63 to 84 us after EN, 5 to 26 us before READY.
+At the twelve crossings of 1.62 and 1.98 V with 0 and 70 C, with the devices, resistors and capacitors of
+each corner, the same wake-up takes 62.7 to 84.1 us, slowest at ss, 1.62 V and 0 C, with at most 1.15% at
+READY (row wakeup_time_crossings).
 
 .. image:: datasheet_margins.png
 
@@ -225,16 +231,16 @@ macro recovers without a new wake-up from the sequencer.
 Wake-up against current
 -----------------------
 
-The recharge of a relaxed cell carries the double layer and the control amplifier's 51 pF branch, and its
-current is the CE sink less the reading's own current, so the wake-up depends on the current. With the
-relaxed 100 pF cell and DELAY = 2 at 1 MHz (READY at 89.0 us), run D gave:
+The recharge of a relaxed cell carries the double layer, and its current is the CE sink less the reading's
+own current, so the wake-up depends on the current. With the relaxed 100 pF cell and DELAY = 2 at 1 MHz
+(READY at 89.0 us), run E gave:
 
 =========  ==========================  ==========================  ==========================
 Current    tt: settle, error at READY  ss_cold                     ff_hot
 =========  ==========================  ==========================  ==========================
-10 nA      219 us, 20.4%               185 us, 19.7%               224 us, 12.4%
-100 nA     73.8 us, 1.17%              82.1 us, 1.44%              67.2 us, 1.50%
-1 uA       74.2 us, 0.30%              94.5 us, 8.21%              60.9 us, 0.29%
+10 nA      187 us, 18.8%               142 us, 17.0%               247 us, 11.6%
+100 nA     67.6 us, 0.39%              84.1 us, 1.15%              62.7 us, 0.84%
+1 uA       58.1 us, 0.004%             70.3 us, 0.08%              49.9 us, 0.01%
 =========  ==========================  ==========================  ==========================
 
 The error at READY is the worst of abs(IOUT/final - 1) from the READY edge to the end of the run.
@@ -242,21 +248,22 @@ The error at READY is the worst of abs(IOUT/final - 1) from the READY edge to th
 At 10 nA the reading is not settled at READY. The recharge burst of a few microamps passes through the
 sense array, and WE then settles by a few millivolts with a time constant of about 27 us at 10 nA (the
 core's 22 pF on WE over Kp gm_sense). That displacement current is copied into IOUT along with the cell's
-own, so a 10 nA reading should be taken about 230 us after EN, or after a longer DELAY. At 1 uA and
-ss_cold the recharge is slowest, because the reading's own 1 uA leaves about 1.2 uA of the sink for it,
-and IOUT is within 2% only at 94.5 us. Both stand in signoff/pending.
+own, so a 10 nA reading should be taken about 250 us after EN, or after a longer DELAY. The 10 nA rows
+stand in signoff/pending. At 1 uA and ss_cold the recharge is slowest, because the reading's own 1 uA
+leaves about 1.2 uA of the sink for it, and IOUT is within 2% at 70.3 us.
 
 Wake-up against cell capacitance
 --------------------------------
 
-A relaxed double layer and the 51 pF branch must be recharged to the cell potential before the loops can
-settle, and the control amplifier's CE sink, less the reading's own current, sets how long that takes. The
-model (model/furlet_model.py) takes the sink and the branch from a run of the control amplifier, and the
-loops' settling from AC runs of the macro at each Cdl. With 2.76 uA of charging current at tt and 100 nA,
-a 10 nF cell is settled about 2.1 ms after EN, and a cell above about 210 pF is not settled at READY
-(89 us), so the host must wait longer before it takes the reading (make model-records, doc/notes/model.rst;
-an estimate from the model, not a run). At 100 pF the model reads 5 to 8 us short against the wakeup
-bench, because it leaves out the overshoot.
+A relaxed double layer must be recharged to the cell potential before the loops can settle, and the
+control amplifier's CE sink, less the reading's own current, sets how long that takes. The branch keeps its
+charge through the sleep and adds nothing to it. The model (model/furlet_model.py) takes the sink from a
+run of the control amplifier, and the loops' settling from AC runs of the macro at each Cdl. With 2.76 uA of
+charging current at tt and 100 nA, a 10 nF cell is settled about 2.1 ms after EN, and a cell above about
+250 pF is not settled at READY (89 us), so the host must wait longer before it takes the reading (make
+model-records, doc/notes/model.rst; an estimate from the model, not a run). At 100 pF the model reads 10 to
+21 us short against the wakeup bench, because it leaves out the overshoot and WE's recovery from the
+recharge burst.
 
 .. image:: model_wakeup.png
 
@@ -289,7 +296,7 @@ This skips the first Newton iteration, gmin stepping and source stepping, and ru
 20 us steps from all-off before the operating point is solved in full. No ``.nodeset`` is needed. A cell of
 10 nF relaxes through Rct for about 10 ms, so give it 60 ms in place of 5 ms. The op_sweep bench runs this
 recipe on resistor dummy cells at 20 values from 500 kohm to 50 Mohm at every corner, and every point
-lands within 1.82 mV of the 0.5 V cell potential with IOUT within 0.020% of IWE (run D).
+lands within 1.82 mV of the 0.5 V cell potential with IOUT within 0.020% of IWE (run E).
 
 Testing with a resistor dummy cell
 ----------------------------------
@@ -297,17 +304,17 @@ Testing with a resistor dummy cell
 A potentiostat is usually tested with a resistor in place of the cell: RE and CE joined at one node, and WE
 joined to it through the resistor. The macro is stable on such a cell, because the control amplifier's
 branch from CE to WE compensates the loop when the cell has no double layer. With the 2 pF of each pin,
-the loops hold these margins (loop_resistive, run D), and a transient kicked by 10 mV on VSET settles to
+the loops hold these margins (loop_resistive, run E), and a transient kicked by 10 mV on VSET settles to
 0.002 mV peak to peak or less over its last 100 us (resistive_tran, 20 ns longest step):
 
 ==========================  ================  ================  ================
 Resistor                    tt (deg)          ss_cold (deg)     ff_hot (deg)
 ==========================  ================  ================  ================
-500 kohm, control           59.0              62.5              55.6
-5 Mohm, control             58.1              59.7              55.5
-50 Mohm, control            60.4              61.3              58.5
-500 kohm, regulation        56.8              58.1              56.0
-5 Mohm, regulation          65.8              65.6              66.4
+500 kohm, control           60.4              64.4              56.9
+5 Mohm, control             59.4              61.6              56.7
+50 Mohm, control            61.7              63.4              59.8
+500 kohm, regulation        56.9              58.2              56.2
+5 Mohm, regulation          65.8              65.7              66.4
 50 Mohm, regulation         75.1              72.2              81.7
 ==========================  ================  ================  ================
 

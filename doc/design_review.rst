@@ -501,7 +501,7 @@ unless it says otherwise, and its result is in the README's table of results.
    * - TR3
      - minor
      - A hold released on the class-A limit would let the cell overshoot at 10 nA and at 10 nF.
-     - No hold was built. The overshoot at 100 nA is 1.5 to 4.9 mV and the wakeup bench prints it.
+     - No hold was built. The overshoot at 100 nA is 0 to 3.9 mV and the wakeup bench prints it.
      - wakeup (overshoot_mv)
    * - TR4
      - minor
@@ -529,3 +529,9 @@ unless it says otherwise, and its result is in the README's table of results.
        cell up to 223 mV off.
      - Degenerated 1:2 and 1:11 mirrors, a four-unit vbn diode.
      - mismatch (cell_potential_error_range), sink (ce_sink)
+   * - WK1
+     - serious
+     - With the cell relaxed until CE_EN, CC relaxed too, and the longer recharge wound the integrator past
+       its level: 104 us at ff, 1.98 V, 0 C.
+     - MCS holds CC through the sleep.
+     - wakeup_crossings (wakeup_time_crossings)

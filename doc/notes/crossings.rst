@@ -15,7 +15,8 @@ schematic as it was then, with wire-load estimates that have since been removed,
 
 The control amplifier's deck runs it against a stand-in for the core, so its rows show the amplifier's
 own offset and its common-mode gain (the cell error with WE 50 mV above and below VREF, about 4% of
-it). The whole macro is not run at the crossings. Its three corners are covered by the sign-off run.
+it). Of the whole macro, sign-off runs the timed wake-up at each crossing of 1.62 and 1.98 V with 0 and 70 C
+at every corner (row wakeup_time_crossings), and its other benches at the three corners only.
 
 Nothing stopped working or missed a row here, so no case was added to the rows or to
 signoff/pending.

@@ -113,6 +113,11 @@ ground would not do: it turns CE into a voltage source above
 capacitor from CE to the RE input, because RE and CE are one node on a
 resistor cell.
 
+A switch, MCS (nfet W 4 L 0.15 on CE_EN), sits between OUT and CC. It adds
+0.36 kohm to RCZ's 4.98 kohm at tt (ctrl_limits of the model bench, with the
+switch in and shorted), so the zero hardly moves. While CE_EN is low it holds CC
+at the last reading's cell potential (section Wake-up and power-down).
+
 The branch has a port of its own. The loop bench breaks the control loop with
 the amplifier's WE input taken from a reference copy, and a branch on that
 input turned into a capacitor from CE to a quiet node. With the branch on the
@@ -148,8 +153,17 @@ a relaxed cell, drives x up and MNO sinks its full current. The recharge winds
 vc up, and the start level is set so that the windup ends near the settled
 level, where the Rct and Cdl currents of the integrator's tail partly cancel.
 
-The recharge carries the double layer and the branch's 51 pF together, because
-CC relaxes with the cell in power-down. With the branch and the first
+MCS opens when CE_EN falls, so CC keeps the cell potential of the last reading
+through the sleep instead of relaxing with the cell, to which it is in
+parallel. At CE_EN it closes and CC shares its charge with the relaxed double
+layer through RCZ and Rs (by hand about 17 pC of the 50 pC at 100 pF, and
+the double layer steps to about 0.2 V in the wakeup bench of run E), so the
+sink has only Cdl times 0.5 V left to bring, as if the branch were not there.
+After a power-up from discharged pins CC starts empty, and that recharge
+carries the branch as well.
+
+The precharge below was set while CC still relaxed with the cell and the
+recharge carried both. With the branch and the first
 precharge (20 pull-down units, W 1 followers on nfet_01v8) the windup grew with
 the longer recharge, the double layer overshot by 3 to 10 mV at 100 nA, and
 the wake-up missed its rows at tt and ff_hot (120 us and 127 us, 2.7% and
@@ -174,8 +188,9 @@ Precharge                       tt: settle, at READY    ss_cold                 
 These rows are the 1:22 mirror's. With the degenerated mirrors the pull-down
 went to 60 units (section CE sink limit under mismatch).
 
-The double layer still overshoots its set point by 1.5 to 4.9 mV at 100 nA,
-so the recharge does not yet approach from below. Five attempts to make it
+The double layer still overshoots its set point by up to 3.9 mV at 100 nA
+(ff_hot, 1.98 V and 70 C), so the recharge does not approach from below at
+every corner. Five attempts, made before the branch was held, to make it
 do so held vc at its precharge level through the recharge (conditional
 integration), with a detector on x against vr that releases the hold a few
 microseconds after x comes back into the transconductor's range, and a boost
@@ -275,6 +290,8 @@ MNFR, MNF              W 1 L 1, 1:10, lvt   precharge follower, lvt for
 MNPD                   60 units             3.0 uA pull-down while CE_EN is
                                             low, sets the precharge level
 CC                     28 x MIM W 30 L 30   51 pF compensation branch
+MCS                    W 4 L 0.15           branch switch on CE_EN, 0.36 kohm
+                                            at tt beside RCZ
 RCZ                    res_high_po_0p35,    5 kohm, zero near 4 Mrad/s
                        L 4
 =====================  ===================  =====================================
@@ -559,3 +576,47 @@ CE sink limit under mismatch
    1 uA -6.9 mV at tt and -7.1 mV at ss_cold with 40 samples, with x never more
    than 66 mV above vr.
 
+Wake-up tail after a relaxed-cell recharge
+   Once the wakeup bench kept the cell relaxed until CE_EN and read the settled
+   final value, the wake-up at 100 nA took 100.2 us at ff_hot and 104.2 us at
+   ff, 1.98 V and 0 C, with 2.28% and 2.52% at READY (``signoff sim`` of the
+   wakeup and wakeup_crossings benches, extracted core). While the recharge
+   saturates the first stage, about 95 nA runs through R into C, so vc winds
+   up by about 80 mV over the 25 to 35 us of a recharge of the double layer
+   and CC together (75 pC). It ended 35 mV above its settled level at tt and at
+   ff, 0 C, and 18 mV above it at ss_cold. The loop then returned over a tail
+   of about 90 us, the integrator's corner, and the double layer's displacement
+   current on that tail held IOUT about 2% low near 100 us.
+
+   The attempts ran on copies of this block's netlist, each through the
+   wakeup bench at the twelve crossings of 1.62 and 1.98 V with 0 and 70 C,
+   the wakeup_range bench at 1 uA and 10 nA and the discharged wake-up
+   (``signoff sim``, extracted core). The columns give the slowest crossing at
+   100 nA and the worst READY errors at 100 nA, at 1 uA and from discharged
+   pins, over the corners.
+
+   ===================================  ==========  ========  ========  ==========
+   Change                               Slowest     100 nA    1 uA      Discharged
+                                        crossing    READY     READY     READY
+   ===================================  ==========  ========  ========  ==========
+   none                                 104.2 us    2.52%     1.04%     1.77%
+   6 follower units (vc 20 mV lower)    85.0 us     1.83%     1.05%     2.66%
+   7 follower units (vc 14 mV lower)    85.4 us     1.65%     1.05%     2.38%
+   8 MNFR and 40 MNF units              87.0 us     1.77%     2.84%     1.73%
+   16 MNFR and 80 MNF units             88.7 us     2.00%     4.00%     1.44%
+   CC held by MCS (built)               84.1 us     1.15%     0.08%     1.72%
+   ===================================  ==========  ========  ========  ==========
+
+   The discharged figure of the first row is run D's, since that bench did not
+   change. A lower precharge removed the tail at tt and ff, but at ss_cold the
+   recharge ends near READY, and without the tail the core's recovery bump
+   after the recharge burst (+1.7% about 92 us after EN) showed in the
+   discharged wake-up. The precharge at ss_cold already starts about 20 mV
+   lower than at 1.98 V, because MPVR runs short of headroom at 1.62 V. A wider
+   reference gave MPVR that headroom, but its larger current also lifted vr by
+   25 mV at ss_cold, and the 1 uA recharge there then ended after READY.
+
+   Holding CC through the sleep shortens every recharge by a third, and the
+   windup with it, without moving the precharge. The 10 nA wake-up also
+   gained, from 289 to 336 us to 142 to 247 us, and from 25.3% to 18.8% at
+   READY at worst.

@@ -172,7 +172,8 @@ Discharged wake-up from VDD started the branch charged
    inner node cz at 0 V while CE and WE sat at VDD, so the branch began
    charged to 1.8 V, a state that a real power-up cannot reach because cz
    follows WE through RCZ. The bench now starts cz with the pins, and the
-   same case takes 83.5 us with 1.6% at READY.
+   same case takes 83.5 us with 1.6% at READY. It starts cs, between the
+   branch switch MCS and CC, with the pins too.
 
 op_sweep fell back to the default transient
    The first op_sweep deck set optran once and then ran reset and op for each

@@ -28,14 +28,17 @@ gm_sink/gm_follower on top of that, and the fold loads and top sources by their 
 devices counts as one device of the summed area, with the gm of its top device, which in weak inversion
 equals the stack's. The tail mismatch only scales the common-mode gain, so it is left out.
 
-**Wake-up.** After CE_EN (25 us after EN at DELAY = 2), the double layer and the control amplifier's
-branch C_b from CE to WE, both relaxed by the sleep, are charged back to 0.5 V. The charging current is
+**Wake-up.** After CE_EN (25 us after EN at DELAY = 2), the double layer, relaxed by the sleep, is
+charged back to 0.5 V. The control amplifier's branch C_b from CE to WE is cut from CE through the sleep
+and keeps the last reading's 0.5 V. At CE_EN it shares that charge with the double layer, so the sink
+brings only Cdl times 0.5 V, whatever C_b is (a power-up from discharged pins, which charges C_b as well,
+is left out). The charging current is
 the control amplifier's net CE sink with the cell short of its set point, or the largest current the sense
 array sources with G pulled down (read with WE 100 mV under VREF) if that is smaller, less the reading's
 own current IWE, which runs through the cell alongside. The loops then settle to 2% with the time
 constant of the 3 dB corner of IOUT/IFAR at that Cdl:
 
-    t_wake = 25 us + (Cdl + C_b) 0.5 V / (min(I_sink, I_recharge) - IWE) + ln(50) / (2 pi f_3dB(Cdl))
+    t_wake = 25 us + Cdl 0.5 V / (min(I_sink, I_recharge) - IWE) + ln(50) / (2 pi f_3dB(Cdl))
 
 **Noise.** The IOUT noise density is the core's own (copy array, regulation amplifier and mirror bias)
 plus the cell-potential noise driven through the cell admittance, WE to RE, and through the branch beside
@@ -102,8 +105,9 @@ transistors' figure from the whole macro with its own reference, so the two are 
 Results at the three corners
 ----------------------------
 
-The model bench of run D (the ``.ci/run`` of commit 7ef183e on a fresh clone), core extracted, at each
-corner.
+The model bench of run E (the ``.ci/run`` of commit 2383679 on a fresh clone), core extracted, at each
+corner. Every figure but the two wake-up rows is the same to the digits shown as in run D, the
+``.ci/run`` of commit 7ef183e, before the branch switch.
 
 .. list-table::
    :header-rows: 1
@@ -166,13 +170,13 @@ corner.
      - 60.6
      - 52.1
    * - wake-up at 100 pF, 10 nA, 100 nA and 1 uA (us)
-     - 65.6, 66.4, 79.7
-     - 75.6, 77.1, 104
-     - 58.5, 59.0, 66.0
+     - 56.6, 57.2, 66.0
+     - 62.7, 63.6, 80.9
+     - 52.3, 52.6, 57.4
    * - wake-up at 10 nF, 100 nA (us)
-     - 2143
-     - 2686
-     - 1740
+     - 2133
+     - 2672
+     - 1734
    * - IOUT noise 1 Hz to 1 kHz, model and transistors (pA)
      - 23.8, 24.3
      - 24.0, 24.5
@@ -185,11 +189,12 @@ Where the model stands against other benches:
   sample sigma is itself uncertain by about 13%, and the model's top-device gm for the stacks is an upper
   estimate outside weak inversion. The fold loads carry the largest share: their gm is 2.8 times that of
   an RE input device.
-- The wake-up at 100 pF and 100 nA, 66.4, 77.1 and 59.0 us, is 5 to 8 us under the wakeup bench's 73.8,
-  82.1 and 67.2 us (run D). The model leaves out the overshoot of 2.0 to 5.7 mV that bleeds through Rct.
-  At 1 uA it reads 104 us at ss_cold against the bench's 94.5 us; that gap was not examined. At 10 nA it
-  reads 58 to 76 us, while the bench needs 185 to 224 us,
-  because it leaves out the settling of WE through the core's 22 pF (doc/notes/furlet_ctrl.rst).
+- The wake-up at 100 pF and 100 nA, 57.2, 63.6 and 52.6 us, is 10 to 21 us under the wakeup bench's 67.6,
+  84.1 and 62.7 us (run E). The model leaves out the double layer's overshoot of up to 3.9 mV and the
+  dip of IOUT while WE recovers from the recharge burst, which in the bench's waveform lasts until about
+  84 us at ss_cold. At 1 uA it reads 80.9 us at ss_cold against the bench's 70.3 us; that gap was not
+  examined. At 10 nA it reads 52 to 63 us, while the bench needs 142 to 247 us, because it leaves out the
+  settling of WE through the core's 22 pF (doc/notes/furlet_ctrl.rst).
 - The leakage figures are mostly ngspice's gmin: 1 pS across each of the four drain junctions of the
   cascode gives 3.2 pA on WE at 0.8 V of reverse bias. The junctions' own leakage adds about 1.5 pA at 70 C
   and less than 0.1 pA at 0 C. Both sit in the transistor runs too. IOUT at 0.3 V has more reverse bias
@@ -206,9 +211,9 @@ Records
 
 ``make model-records`` runs the bench at tt and 0, 27 and 70 C (``signoff sim ... --at temp=0,27,70``)
 and writes the three tables below with model/records.py, into build/model_records. The tables are from
-``make model-records`` in the work tree of the commit that brought the degenerated output mirrors, with its
-parameters from the extracted core. The transfer table is the same to the digits shown as on commit 3e55917,
-before the compensation branch. model/plot.py draws the same
+``make model-records`` on commit 2383679, which holds the branch through the sleep, with its parameters from
+the extracted core. The transfer and noise tables are the same to the digits shown as before that commit,
+and the transfer table also as on commit 3e55917, before the compensation branch. model/plot.py draws the same
 tables as doc/model_transfer.png, doc/model_wakeup.png and doc/model_noise.png.
 
 Transfer error from the model, IOUT/IWE - 1 in %, every eighth row of the 81-point table (40 points a
@@ -305,8 +310,8 @@ decade). The copy ratio and output conductance come from the run at each tempera
 The error is positive everywhere and largest at 10 nA with the pin at 0.3 V, where the copy side's output
 conductance acts on the smallest current.
 
-Wake-up against Cdl at tt and 27 C, at 100 nA with the 51 pF branch and a charging current of 2.76 uA
-(every fifth row of 21):
+Wake-up against Cdl at tt and 27 C, at 100 nA with a charging current of 2.76 uA and the branch holding
+its charge (every fifth row of 21):
 
 .. list-table::
    :header-rows: 1
@@ -316,28 +321,28 @@ Wake-up against Cdl at tt and 27 C, at 100 nA with the 51 pF branch and a chargi
      - Settling (us)
      - EN to 2% (us)
    * - 100
-     - 27.3
+     - 18.1
      - 14.1
-     - 66.4
+     - 57.2
    * - 316
-     - 66.5
+     - 57.3
      - 19.6
-     - 111
+     - 102
    * - 1000
-     - 190
+     - 181
      - 43.1
-     - 259
+     - 249
    * - 3162
-     - 582
+     - 573
      - 120
-     - 727
+     - 718
    * - 10000
-     - 1821
+     - 1812
      - 296
-     - 2143
+     - 2133
 
-The model's wake-up passes 100 us at about 260 pF, between the 251 and 316 pF rows of the full table,
-and READY at 89 us finds a cell above about 210 pF unsettled (an estimate from the model, not a run). The
+The model's wake-up passes 100 us at about 300 pF, between the 251 and 316 pF rows of the full table,
+and READY at 89 us finds a cell above about 250 pF unsettled (an estimate from the model, not a run). The
 model reads short at 100 pF against the wakeup bench (see above).
 
 IOUT noise density at 100 nA with 100 pF, tt and 27 C, in pA/rtHz, the cell path with the branch (every

@@ -21,51 +21,52 @@ their schematics.
 
 ## Results
 
-The extracted column below is from the `.ci/run` of commit 7ef183e on a fresh clone with an empty HOME
-(run D), at tt, ss_cold and ff_hot; the mismatch rows use 30 fixed-seed samples at tt. In it the core
+The extracted column below is from the `.ci/run` of commit 2383679 on a fresh clone with an empty HOME
+(run E), at tt, ss_cold and ff_hot, and for wakeup_time_crossings at 1.62 and 1.98 V with 0 and 70 C at
+each of them; the mismatch rows use 30 fixed-seed samples at tt. In it the core
 (furlet_reg and furlet_mirror) is extracted from its layout by sign-off, and the reference, the control
 amplifier and the sequencer are their schematics. The schematic column is from the `.ci/run` of commit
 6c0af1e, every block from its schematic, before the core was drawn and before the control amplifier got its
-compensation branch, its lower precharge and its degenerated sink mirrors. doc/datasheet.rst gives the same
+compensation branch, its lower precharge, its degenerated sink mirrors and the branch switch. doc/datasheet.rst gives the same
 figures with their minimum, typical and maximum.
 
-Run D ended in exit 0, with `SIGNOFF OPEN` for signoff/furlet.toml (35 of 38 spec items passed, and the
-three misses are the three wake-up rows of signoff/pending) and `SIGNOFF PASS` for
-signoff/furlet_core.toml, and all 127 tests passed. It took 19.8 minutes, against 35.2 minutes for the
-previous design's `.ci/run` of commit 6ecdf90 (run C); what made the difference was not examined.
+Run E ended with `SIGNOFF OPEN` for signoff/furlet.toml (37 of 39 spec items passed, and the two misses
+are the two 10 nA wake-up rows of signoff/pending) and `SIGNOFF PASS` for signoff/furlet_core.toml, and
+all 127 tests passed. It took 15.8 minutes.
 
-| Row | Limit | Schematic, 6c0af1e | Extracted core, run D | Where (extracted) | Bench | Status |
+| Row | Limit | Schematic, 6c0af1e | Extracted core, run E | Where (extracted) | Bench | Status |
 |---|---|---|---|---|---|---|
-| reading_tt | at most 3% | 0.12% | 1.66% | tt, end of the 10 nA step | reading | met |
-| reading | at most 3% | 0.22% (ss_cold) | 2.40% | ss_cold, end of the 10 nA step | reading | met |
-| cell_potential_step (own row) | at most 3 mV | 2.81 mV (ss_cold) | 2.46 mV | ss_cold (least 1.87, ff_hot) | reading | met |
-| transfer_error | at most 3% | 0.034% (ss_cold) | 0.420% | tt, IOUT at 0.9 V | transfer | met |
-| transfer_error_30n (stretch) | at most 2% | 0.034% (ss_cold) | 0.420% | tt, IOUT at 0.9 V | transfer | met |
-| cell_potential_error | within 10 mV, 3 sigma | 6.43 mV | 4.08 mV | tt, 100 nA | mismatch | met |
-| cell_potential_error_range | within 10 mV, 3 sigma | | 5.57 mV | tt, 1 uA (5.12 mV at 10 nA) | mismatch | met |
-| gain_error | within 4%, 3 sigma | 1.93% | 1.94% | tt | mismatch | met |
+| reading_tt | at most 3% | 0.12% | 1.64% | tt, end of the 10 nA step | reading | met |
+| reading | at most 3% | 0.22% (ss_cold) | 2.37% | ss_cold, end of the 10 nA step | reading | met |
+| cell_potential_step (own row) | at most 3 mV | 2.81 mV (ss_cold) | 2.53 mV | ss_cold (least 1.87, ff_hot) | reading | met |
+| transfer_error | at most 3% | 0.034% (ss_cold) | 0.330% | ff_hot, IOUT at 0.9 V | transfer | met |
+| transfer_error_30n (stretch) | at most 2% | 0.034% (ss_cold) | 0.330% | ff_hot, IOUT at 0.9 V | transfer | met |
+| cell_potential_error | within 10 mV, 3 sigma | 6.43 mV | 4.26 mV | tt, 100 nA | mismatch | met |
+| cell_potential_error_range | within 10 mV, 3 sigma | | 5.72 mV | tt, 1 uA (5.30 mV at 10 nA) | mismatch | met |
+| gain_error | within 4%, 3 sigma | 1.93% | 2.12% | tt | mismatch | met |
 | ce_sink (own row) | at least 1.5 uA, every sample | | 2.24 uA | tt, least of 30 samples | sink | met |
-| wakeup_time | at most 100 us | 76.1 us (ss_cold) | 82.1 us | ss_cold (67.2 at ff_hot) | wakeup | met |
-| ready_error (own row) | at most 2% | 0.41% (ss_cold) | 1.50% | ff_hot | wakeup | met |
-| wakeup_time_1u (own row) | at most 100 us | | 94.5 us | ss_cold (60.9 at ff_hot) | wakeup_range | met |
-| ready_error_1u (own row) | at most 2% | | 8.21% | ss_cold (0.29 at ff_hot) | wakeup_range | **open** |
-| wakeup_time_10n (own row) | at most 100 us | | 224 us | ff_hot (least 185, ss_cold) | wakeup_range | **open** |
-| ready_error_10n (own row) | at most 2% | | 20.4% | tt (least 12.4, ff_hot) | wakeup_range | **open** |
-| wakeup_discharged_time (own row) | at most 100 us | 74.5 us (ss_cold) | 85.6 us | ss_cold, pins from VDD | wakeup_discharged | met |
-| wakeup_discharged_ready (own row) | at most 2% | 0.65% (ss_cold) | 1.77% | ss_cold, pins from VDD | wakeup_discharged | met |
-| phase_margin_control | at least 45 deg | 55.4 deg (ff_hot, 100 pF, 1 uA) | 61.1 deg | ff_hot, 100 pF, 1 uA (63 points) | loop | met |
+| wakeup_time | at most 100 us | 76.1 us (ss_cold) | 84.1 us | ss_cold (62.7 at ff_hot) | wakeup | met |
+| ready_error (own row) | at most 2% | 0.41% (ss_cold) | 1.15% | ss_cold | wakeup | met |
+| wakeup_time_crossings (own row) | at most 100 us | | 84.1 us | ss, 1.62 V, 0 C (least 62.7, ff, 1.98 V, 70 C; 12 crossings) | wakeup_crossings | met |
+| wakeup_time_1u (own row) | at most 100 us | | 70.3 us | ss_cold (49.9 at ff_hot) | wakeup_range | met |
+| ready_error_1u (own row) | at most 2% | | 0.08% | ss_cold (0.004 at tt) | wakeup_range | met |
+| wakeup_time_10n (own row) | at most 100 us | | 247 us | ff_hot (least 142, ss_cold) | wakeup_range | **open** |
+| ready_error_10n (own row) | at most 2% | | 18.8% | tt (least 11.6, ff_hot) | wakeup_range | **open** |
+| wakeup_discharged_time (own row) | at most 100 us | 74.5 us (ss_cold) | 86.3 us | ss_cold, pins from VDD | wakeup_discharged | met |
+| wakeup_discharged_ready (own row) | at most 2% | 0.65% (ss_cold) | 1.72% | ss_cold, pins from VDD | wakeup_discharged | met |
+| phase_margin_control | at least 45 deg | 55.4 deg (ff_hot, 100 pF, 1 uA) | 61.3 deg | ff_hot, 100 pF, 1 uA (63 points) | loop | met |
 | phase_margin_regulation | at least 45 deg | 58.2 deg (ff_hot, 100 pF, 1 uA) | 60.3 deg | ff_hot, 100 pF, 1 uA (63 points) | loop | met |
-| phase_margin_control_resistive (own row) | at least 45 deg | | 55.5 deg | ff_hot, 5 Mohm (9 points) | loop_resistive | met |
-| phase_margin_regulation_resistive (own row) | at least 45 deg | | 56.0 deg | ff_hot, 500 kohm (9 points) | loop_resistive | met |
+| phase_margin_control_resistive (own row) | at least 45 deg | | 56.7 deg | ff_hot, 5 Mohm (9 points) | loop_resistive | met |
+| phase_margin_regulation_resistive (own row) | at least 45 deg | | 56.2 deg | ff_hot, 500 kohm (9 points) | loop_resistive | met |
 | resistive_ringing (own row) | at most 1 mV | | 0.0019 mV | ff_hot, 50 Mohm | resistive_tran | met |
 | op_sweep_cell (own row) | at most 3 mV | | 1.82 mV | ff_hot (20 resistor cells) | op_sweep | met |
 | op_sweep_copy (own row) | at most 1% | | 0.020% | ff_hot (20 resistor cells) | op_sweep | met |
-| reference_startup | at most 20 us | 6.79 us (ss_cold) | 6.78 us | ss_cold | startup | met |
+| reference_startup | at most 20 us | 6.79 us (ss_cold) | 6.76 us | ss_cold | startup | met |
 | restart_cell_potential (own row) | at most 3 mV | 0.54 mV (ff_hot) | 0.40 mV | ff_hot | startup | met |
 | restart_output (own row) | at most 3% | 0.0032% (ss_cold) | 0.0039% | ss_cold | startup | met |
 | collapse_recovery (own row) | at most 3 mV | 0.79 mV (ss_cold) | 0.99 mV | ss_cold | collapse | met |
 | active_current | at most 6 uA | 5.00 uA | 5.25 uA | tt | supply | met |
-| powerdown_current | at most 50 nA | 4.04 nA | 6.72 nA | ff_hot | supply | met |
+| powerdown_current | at most 50 nA | 4.04 nA | 6.14 nA | ff_hot | supply | met |
 | output_noise (stretch) | at most 20 pA | 25.2 pA (ss_cold) | 24.5 pA | ss_cold (least 23.7, ff_hot) | noise | **open** |
 | model_agreement | at most 0.5 pp | | 0.022 pp | ff_hot | model | met |
 | model_copy_ratio (own row) | at most 0.5% | | 0.021% | ff_hot | model | met |
@@ -78,14 +79,14 @@ previous design's `.ci/run` of commit 6ecdf90 (run C); what made the difference 
 The compensation branch costs the reading and transfer rows part of their margin. Its displacement current
 passes through the sense device while the cell potential settles, and after the reading bench's step from
 1 uA to 10 nA the integrator's tail no longer cancels against the Rct current, so IOUT is still 2.4% low
-300 us later at ss_cold (design review, TR4). The three open wake-up rows stand in signoff/pending with
-their reasons. The model bench's figures come from the model fitted to block runs of the same corner, and
+300 us later at ss_cold (design review, TR4). The two open 10 nA wake-up rows stand in signoff/pending
+with their reason. The model bench's figures come from the model fitted to block runs of the same corner, and
 the model's records over current, temperature and Cdl are in doc/notes/model.rst. Sign-off notes that the
 mismatch, loop, noise and op_sweep benches reach their operating points through ngspice's transient
 fallback; each of them checks that it landed in the working state (cell potential, WE current, supply
 current) and fails otherwise.
 
-The drawn core alone (signoff/furlet_core.toml, run D): no DRC error, an LVS match, a transfer error of
+The drawn core alone (signoff/furlet_core.toml, run E): no DRC error, an LVS match, a transfer error of
 at most 0.160% (ff_hot, IOUT at 0.3 V) on its extracted netlist, and both planted layout faults caught by
 LVS; the block is 200.8 by 191 um (38354 um^2). Of the four planted faults of signoff/furlet.toml and
 signoff/furlet_core.toml, a copy unit drawn narrow is caught by the model bench's own row, the DELAY clamp
@@ -102,9 +103,15 @@ The control amplifier's class-A sink runs its current mirrors in weak inversion,
 mismatch of small devices spread the largest sink of the first design over a factor of eight, and samples
 whose sink ran out under 1 uA left the cell up to 223 mV off. Every mirror device now has a resistor in its
 source, the mismatch bench runs at 10 nA and 1 uA besides 100 nA, and the sink bench holds each of its 30
-samples above 1.5 uA (2.24 uA at least, run D). The flat sink costs two open rows: the IOUT error at READY
-grew from 5.07 to 8.21% at 1 uA and from 16.0 to 20.4% at 10 nA (doc/notes/furlet_ctrl.rst, CE sink limit
-under mismatch).
+samples above 1.5 uA (2.24 uA at least, run E).
+
+The wakeup bench keeps the cell relaxed until CE_EN and reads IOUT against its settled value, the average 745
+to 795 us after EN. The control amplifier cuts its branch from CE while CE_EN is low (MCS), so the branch
+keeps the cell potential through the sleep and a wake-up recharges the double layer alone. A branch that
+relaxes with the cell makes the recharge half as long again, winds the integrator past its settled level, and
+leaves IOUT 2% low near 100 us at fast devices and 1.98 V. The row wakeup_time_crossings runs the same wake-up
+at the twelve crossings of supply and temperature (doc/notes/furlet_ctrl.rst, Wake-up tail after a
+relaxed-cell recharge).
 
 The control amplifier is not the Miller-compensated two-stage amplifier that the specification names.
 That form drives CE as a voltage, and was built first: it gave 24.8 degrees at 10 nA and 10 nF, because a
