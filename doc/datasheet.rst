@@ -72,7 +72,9 @@ Operation
 A reading starts when EN rises. The first rising CLK edge after it asserts BIAS_EN, which starts the
 reference and the amplifiers. After a bias wait of 8(DELAY + 1) clocks, with codes below 2 counted as 2,
 CE_EN releases the counter electrode to the control loop, and the sense array recharges the double layer
-that relaxed during the sleep. READY follows CE_EN after a fixed 64 clocks and marks the reading as valid.
+that relaxed during the sleep. READY follows CE_EN after a fixed 64 clocks and marks the reading as valid
+at 100 nA and 1 uA. At 10 nA, IOUT is still 11.6 to 18.8% off its settled value at READY at every corner
+(section Wake-up against current).
 EN low, or RST_N low, clears all three outputs at once, and every cell pin goes to high impedance. While EN
 is low the clock is held at the sequencer's port, and once READY is up the counter's clock stops, so the
 sequencer draws only leakage in power-down and while it holds a reading.
@@ -125,24 +127,29 @@ Copy error, abs(IOUT/IWE - 1)               10 nA to 1 uA, IOUT 0.3 to          
                                             0.9 V, mismatch excluded
 Copy error from 30 nA                       30 nA to 1 uA, same                       0.071    0.330    %      E
 Reading error, whole macro                  Faradaic steps of 100 nA,                 1.64     2.37     %      E
-                                            1 uA, 10 nA and 300 nA
+                                            1 uA, 10 nA and 300 nA, 200
+                                            to 300 us each, IOUT against
+                                            the WE pin current
 Gain error at 100 nA, 3 sigma               untrimmed                       -2.04              +2.12    %      E
 Cell-potential error, 3 sigma               100 nA, untrimmed               -4.26              +3.96    mV     E
 Cell-potential error, 3 sigma               10 nA, untrimmed                -3.28              +5.30    mV     E
 Cell-potential error, 3 sigma               1 uA, untrimmed                 -5.72              +2.32    mV     E
 Cell-potential error after a step           end of each Faradaic step                 2.08     2.53     mV     E
-Wake-up, EN to IOUT within 2%               100 nA, relaxed 100 pF cell,    62.7     67.6     84.1     us     E
-                                            DELAY = 2
+Wake-up, EN to IOUT within 2%               100 nA, 100 pF cell relaxed     62.7     67.6     84.1     us     E
+                                            until CE_EN, DELAY = 2, IOUT
+                                            against its settled value
 Wake-up at the supply and temperature       same, 1.62 and 1.98 V with 0    62.7              84.1     us     E
 crossings                                   and 70 C at each corner
 IOUT error from READY on                    100 nA, relaxed 100 pF cell     0.39     0.39     1.15     %      E
 Double-layer overshoot on wake-up           100 nA, relaxed 100 pF cell     0.00     2.14     3.95     mV     E
 Wake-up at 1 uA, EN to IOUT within 2%       relaxed 100 pF cell             49.9     58.1     70.3     us     E
 IOUT error from READY on at 1 uA            relaxed 100 pF cell             0.004    0.004    0.08     %      E
-Wake-up at 10 nA, EN to IOUT within 2%      relaxed 100 pF cell             142      187      247      us     E
-IOUT error from READY on at 10 nA           relaxed 100 pF cell             11.6     18.8     18.8     %      E
+Wake-up at 10 nA, EN to IOUT within 2%      relaxed 100 pF cell; not        142      187      247      us     E
+                                            within 100 us at any corner
+IOUT error from READY on at 10 nA           relaxed 100 pF cell; over 2%    11.6     18.8     18.8     %      E
+                                            at every corner
 Wake-up from discharged pins                pins and double layer at 0 V    66.5     76.5     86.3     us     E
-                                            or at VDD
+                                            or at VDD, cell biased from EN
 Recharge current, CE sink                   cell short of its set point     2.22     2.86     3.76     uA     M
 Recharge current under mismatch             least and most of 30 samples    2.24              3.54     uA     E
                                             at tt, cell short of set point
@@ -162,6 +169,9 @@ Output noise, 1 Hz to 1 kHz                 100 nA, 100 pF, from .noise     23.7
 Model against transistors                   copy error at 100 nA                      0.003    0.022    pp     E
 Core area                                   furlet_core                              38354             um^2
 ==========================================  ==============================  =======  =======  =======  =====  ====
+
+Against the Faradaic current itself, a reading also carries the cell-potential error through the cell's
+Rct, so 1 mV on 1 Mohm is 1 nA, a tenth of a 10 nA reading.
 
 The output noise misses the specification's 20 pA stretch target. The control amplifier's first stage sets
 it (doc/notes/furlet_ctrl.rst, section Noise). The wake-up at 10 nA misses its rows of the project's own; the
@@ -201,7 +211,8 @@ potential settles adds to the copy side's output conductance and the leakage of 
 
 .. image:: datasheet_wakeup.png
 
-A wake-up at 100 nA after a 1 uA reading and a 1 ms sleep, with the 100 pF cell fully relaxed. At CE_EN,
+A wake-up at 100 nA after a 1 uA reading and a 1 ms sleep, with the 100 pF cell fully relaxed and held so
+until CE_EN, when its equilibrium and its Faradaic current come on. At CE_EN,
 25 us after EN, the branch shares its held charge with the double layer, which steps to about 0.2 V, and
 the CE sink brings the rest. The recharge carries the double layer up to 3.9 mV past its set point at
 ff_hot and not past it at ss_cold, and IOUT is within 2% 63 to 84 us after EN, 5 to 26 us before READY.
@@ -232,8 +243,8 @@ Wake-up against current
 -----------------------
 
 The recharge of a relaxed cell carries the double layer, and its current is the CE sink less the reading's
-own current, so the wake-up depends on the current. With the relaxed 100 pF cell and DELAY = 2 at 1 MHz
-(READY at 89.0 us), run E gave:
+own current, so the wake-up depends on the current. With the 100 pF cell relaxed until CE_EN, DELAY = 2 at
+1 MHz (READY at 89.0 us) and IOUT read against its settled value, run E gave:
 
 =========  ==========================  ==========================  ==========================
 Current    tt: settle, error at READY  ss_cold                     ff_hot

@@ -535,3 +535,9 @@ unless it says otherwise, and its result is in the README's table of results.
        its level: 104 us at ff, 1.98 V, 0 C.
      - MCS holds CC through the sleep.
      - wakeup_crossings (wakeup_time_crossings)
+   * - RD1
+     - minor
+     - The reading rows compare IOUT with the WE pin current; against the Faradaic current a 10 nA
+       reading at tt is 12% high, through the cell error on Rct.
+     - None; the datasheet states the reference.
+     - reading (iwe3)

@@ -76,6 +76,11 @@ all 127 tests passed. It took 15.8 minutes.
 | flow_setup_slow, flow_hold_slow | slack 0 or more | | 9.45 ns, 0.92 ns | ss_n40C_1v60, 5% derate | flow | met |
 | flow_setup_fast, flow_hold_fast | slack 0 or more | | 9.80 ns, 0.26 ns | ff_100C_1v95, 5% derate | flow | met |
 
+The reading rows compare IOUT with the WE pin current over the last 20 us of each Faradaic step (200 to
+300 us each). Against the Faradaic current itself, a reading also carries the cell-potential error through
+the cell's Rct, 1 nA per mV on the bench cell's 1 Mohm: at 10 nA and tt the WE current in run E was
+11.2 nA, 12% above the Faradaic current, while IOUT was within 1.7% of the WE current.
+
 The compensation branch costs the reading and transfer rows part of their margin. Its displacement current
 passes through the sense device while the cell potential settles, and after the reading bench's step from
 1 uA to 10 nA the integrator's tail no longer cancels against the Rct current, so IOUT is still 2.4% low
