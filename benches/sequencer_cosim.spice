@@ -1,6 +1,7 @@
 * Wake-up sequencer RTL in Icarus, through d_cosim, with the chip's clock and controls
 
-* Thresholds sit at half the sequencer supply (VCCD unless the instance gives supply), and in_low equals in_high so that no edge passes through X.
+* Thresholds sit at half the sequencer supply (VCCD unless the instance gives supply), and in_low equals
+* in_high so that no edge passes through X.
 * The outputs leave through 1 kohm, about a small standard cell's drive.
 .subckt furlet_seq_cosim CLK RST_N EN DELAY2 DELAY1 DELAY0 BIAS_EN CE_EN READY supply={vccd}
 aread [CLK RST_N EN DELAY2 DELAY1 DELAY0] [clk_d rst_d en_d delay2_d delay1_d delay0_d] seq_in

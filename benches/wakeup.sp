@@ -46,7 +46,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata wakeup_wave.txt i(viout) v(we) v(re) v(xcell.interface) v(en) v(bias_en) v(ce_en) v(ready)
 
-* the tail after a recharge lasts a few hundred microseconds, so the final value is read 750 us after EN
+* the tail after a recharge lasts a few hundred microseconds, so the final value is read 745 to 795 us after EN
 let layer = v(we) - v(xcell.interface)
 let cell = v(we) - v(re)
 meas tran final avg i(viout) from=1950u to=2000u
