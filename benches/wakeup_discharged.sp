@@ -23,6 +23,8 @@ xseq clk rst_n en 0 vccd 0 bias_en ce_en ready furlet_seq_cosim
 
 xdut vdd 0 vref vset we_pin re ce iout bias_en ce_en furlet
 vwe we_pin we 0
+* the cell is biased from EN: its equilibrium source and Faradaic current come on at EN, so it
+* recharges its own double layer through Rct during the bias wait, unlike the wakeup bench's cell
 xcell ce re we on ifar furlet_cell cdl=100p
 vout out 0 0.6
 viout iout out 0

@@ -31,7 +31,9 @@ each source, so the largest sink, which also recharges the cell at wake-up, hold
 capacitor in series with 5 kohm from CE to WE, sits across the cell. The CE current therefore always meets
 at least 51 pF, and the control loop crosses over near Gm/(Cdl + 51 pF) with a resistor dummy cell as well
 as with the specification's Randles cell. A switch cuts the branch from CE while CE_EN is low, so the branch
-keeps the cell potential through a sleep and a wake-up has only the double layer to recharge.
+keeps the cell potential through a short sleep (1 ms in the wakeup bench) and a wake-up has only the double
+layer to recharge. Over a long sleep (seconds at 70 C) its charge leaks away with the floating pins, and the
+next wake-up is like one from discharged pins.
 
 The control amplifier is not Miller-compensated in the form that the specification names. A two-stage
 amplifier with a Miller capacitor drives CE as a voltage, and was built first. It gave 24.8 degrees at
@@ -73,7 +75,8 @@ A reading starts when EN rises. The first rising CLK edge after it asserts BIAS_
 reference and the amplifiers. After a bias wait of 8(DELAY + 1) clocks, with codes below 2 counted as 2,
 CE_EN releases the counter electrode to the control loop, and the sense array recharges the double layer
 that relaxed during the sleep. READY follows CE_EN after a fixed 64 clocks and marks the reading as valid
-at 100 nA and 1 uA. At 10 nA, IOUT is still 11.6 to 18.8% off its settled value at READY at every corner
+at 100 nA and 1 uA after a short sleep. After power-up, or after a long sleep, IOUT at 100 nA can still be
+more than 2% off at READY at fast devices, and is within 2% by 100 us. At 10 nA, IOUT is still 11.6 to 18.8% off its settled value at READY at every corner
 (section Wake-up against current).
 EN low, or RST_N low, clears all three outputs at once, and every cell pin goes to high impedance. While EN
 is low the clock is held at the sequencer's port, and once READY is up the counter's clock stops, so the
@@ -135,21 +138,30 @@ Cell-potential error, 3 sigma               100 nA, untrimmed               -4.2
 Cell-potential error, 3 sigma               10 nA, untrimmed                -3.28              +5.30    mV     E
 Cell-potential error, 3 sigma               1 uA, untrimmed                 -5.72              +2.32    mV     E
 Cell-potential error after a step           end of each Faradaic step                 2.08     2.53     mV     E
-Wake-up, EN to IOUT within 2%               100 nA, 100 pF cell relaxed     62.7     67.6     84.1     us     E
-                                            until CE_EN, DELAY = 2, IOUT
-                                            against its settled value
-Wake-up at the supply and temperature       same, 1.62 and 1.98 V with 0    62.7              84.1     us     E
-crossings                                   and 70 C at each corner
-IOUT error from READY on                    100 nA, relaxed 100 pF cell     0.39     0.39     1.15     %      E
+Wake-up, EN to IOUT within 2%               100 nA, after a 1 ms sleep,     62.7     67.6     84.1     us     E
+                                            100 pF cell relaxed until
+                                            CE_EN, DELAY = 2, IOUT against
+                                            its settled value
+Wake-up at the supply and temperature       same, after a 1 ms sleep, 1.62  62.7              84.1     us     E
+crossings                                   and 1.98 V with 0 and 70 C at
+                                            each corner
+IOUT error from READY on                    100 nA, after a 1 ms sleep,     0.39     0.39     1.15     %      E
+                                            relaxed 100 pF cell
 Double-layer overshoot on wake-up           100 nA, relaxed 100 pF cell     0.00     2.14     3.95     mV     E
-Wake-up at 1 uA, EN to IOUT within 2%       relaxed 100 pF cell             49.9     58.1     70.3     us     E
-IOUT error from READY on at 1 uA            relaxed 100 pF cell             0.004    0.004    0.08     %      E
+Wake-up at 1 uA, EN to IOUT within 2%       after a 1 ms sleep, relaxed     49.9     58.1     70.3     us     E
+                                            100 pF cell
+IOUT error from READY on at 1 uA            after a 1 ms sleep, relaxed     0.004    0.004    0.08     %      E
+                                            100 pF cell
 Wake-up at 10 nA, EN to IOUT within 2%      relaxed 100 pF cell; not        142      187      247      us     E
                                             within 100 us at any corner
 IOUT error from READY on at 10 nA           relaxed 100 pF cell; over 2%    11.6     18.8     18.8     %      E
                                             at every corner
 Wake-up from discharged pins                pins and double layer at 0 V    66.5     76.5     86.3     us     E
-                                            or at VDD, cell biased from EN
+                                            or at VDD, cell biased from
+                                            EN; with a cell relaxed until
+                                            CE_EN it takes longer, and
+                                            IOUT can be more than 2% off
+                                            at READY at fast devices
 Recharge current, CE sink                   cell short of its set point     2.22     2.86     3.76     uA     M
 Recharge current under mismatch             least and most of 30 samples    2.24              3.54     uA     E
                                             at tt, cell short of set point
@@ -267,8 +279,8 @@ Wake-up against cell capacitance
 --------------------------------
 
 A relaxed double layer must be recharged to the cell potential before the loops can settle, and the
-control amplifier's CE sink, less the reading's own current, sets how long that takes. The branch keeps its
-charge through the sleep and adds nothing to it. The model (model/furlet_model.py) takes the sink from a
+control amplifier's CE sink, less the reading's own current, sets how long that takes. After a short sleep
+the branch keeps its charge and adds nothing to it; after power-up or a long sleep it is recharged too. The model (model/furlet_model.py) takes the sink from a
 run of the control amplifier, and the loops' settling from AC runs of the macro at each Cdl. With 2.76 uA of
 charging current at tt and 100 nA, a 10 nF cell is settled about 2.1 ms after EN, and a cell above about
 250 pF is not settled at READY (89 us), so the host must wait longer before it takes the reading (make

@@ -533,7 +533,7 @@ unless it says otherwise, and its result is in the README's table of results.
      - serious
      - With the cell relaxed until CE_EN, CC relaxed too, and the longer recharge wound the integrator past
        its level: 104 us at ff, 1.98 V, 0 C.
-     - MCS holds CC through the sleep.
+     - MCS holds CC through a short sleep.
      - wakeup_crossings (wakeup_time_crossings)
    * - RD1
      - minor
@@ -541,3 +541,9 @@ unless it says otherwise, and its result is in the README's table of results.
        reading at tt is 12% high, through the cell error on Rct.
      - None; the datasheet states the reference.
      - reading (iwe3)
+   * - WK2
+     - minor
+     - CC holds through a 1 ms sleep, not through seconds at 70 C; the discharged bench biases its cell
+       from EN.
+     - None; the datasheet states both conditions.
+     - No bench runs either case.

@@ -149,8 +149,9 @@ def charging_current(parameters, current=WAKE_CURRENT):
 def recharge_time(parameters, cdl, current=WAKE_CURRENT):
     """The relaxed double layer charged back to the cell potential.
 
-    The branch is cut from CE through the sleep and keeps its charge. At CE_EN it shares that charge with the
-    double layer, so the sink still has to bring Cdl times the cell potential, and nothing for the branch.
+    The branch is cut from CE through a short sleep and keeps its charge. At CE_EN it shares that charge with
+    the double layer, so the sink still has to bring Cdl times the cell potential, and nothing for the branch.
+    A power-up, or a long sleep in which the branch's charge leaks away, is left out.
     """
     return np.asarray(cdl) * CELL_POTENTIAL / charging_current(parameters, current)
 

@@ -154,12 +154,13 @@ vc up, and the start level is set so that the windup ends near the settled
 level, where the Rct and Cdl currents of the integrator's tail partly cancel.
 
 MCS opens when CE_EN falls, so CC keeps the cell potential of the last reading
-through the sleep instead of relaxing with the cell, to which it is in
+through a short sleep instead of relaxing with the cell, to which it is in
 parallel. At CE_EN it closes and CC shares its charge with the relaxed double
 layer through RCZ and Rs (by hand about 17 pC of the 50 pC at 100 pF, and
 the double layer steps to about 0.2 V in the wakeup bench of run E), so the
 sink has only Cdl times 0.5 V left to bring, as if the branch were not there.
-After a power-up from discharged pins CC starts empty, and that recharge
+After a power-up from discharged pins CC starts empty, and over a long sleep
+(seconds at 70 C) its charge leaks away with the floating pins; that recharge
 carries the branch as well.
 
 The precharge below was set while CC still relaxed with the cell and the
@@ -616,7 +617,7 @@ Wake-up tail after a relaxed-cell recharge
    reference gave MPVR that headroom, but its larger current also lifted vr by
    25 mV at ss_cold, and the 1 uA recharge there then ended after READY.
 
-   Holding CC through the sleep shortens every recharge by a third, and the
+   Holding CC through a short sleep shortens every recharge by a third, and the
    windup with it, without moving the precharge. The 10 nA wake-up also
    gained, from 289 to 336 us to 142 to 247 us, and from 25.3% to 18.8% at
    READY at worst.

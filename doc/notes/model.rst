@@ -29,10 +29,10 @@ devices counts as one device of the summed area, with the gm of its top device, 
 equals the stack's. The tail mismatch only scales the common-mode gain, so it is left out.
 
 **Wake-up.** After CE_EN (25 us after EN at DELAY = 2), the double layer, relaxed by the sleep, is
-charged back to 0.5 V. The control amplifier's branch C_b from CE to WE is cut from CE through the sleep
-and keeps the last reading's 0.5 V. At CE_EN it shares that charge with the double layer, so the sink
-brings only Cdl times 0.5 V, whatever C_b is (a power-up from discharged pins, which charges C_b as well,
-is left out). The charging current is
+charged back to 0.5 V. The control amplifier's branch C_b from CE to WE is cut from CE through a short
+sleep and keeps the last reading's 0.5 V. At CE_EN it shares that charge with the double layer, so the sink
+brings only Cdl times 0.5 V, whatever C_b is (a power-up from discharged pins, or a long sleep in which
+C_b's charge leaks away, recharges C_b as well and is left out). The charging current is
 the control amplifier's net CE sink with the cell short of its set point, or the largest current the sense
 array sources with G pulled down (read with WE 100 mV under VREF) if that is smaller, less the reading's
 own current IWE, which runs through the cell alongside. The loops then settle to 2% with the time
@@ -211,7 +211,7 @@ Records
 
 ``make model-records`` runs the bench at tt and 0, 27 and 70 C (``signoff sim ... --at temp=0,27,70``)
 and writes the three tables below with model/records.py, into build/model_records. The tables are from
-``make model-records`` on commit 2383679, which holds the branch through the sleep, with its parameters from
+``make model-records`` on commit 2383679, which holds the branch through a short sleep, with its parameters from
 the extracted core. The transfer and noise tables are the same to the digits shown as before that commit,
 and the transfer table also as on commit 3e55917, before the compensation branch. model/plot.py draws the same
 tables as doc/model_transfer.png, doc/model_wakeup.png and doc/model_noise.png.

@@ -52,8 +52,8 @@ all 127 tests passed. It took 15.8 minutes.
 | ready_error_1u (own row) | at most 2% | | 0.08% | ss_cold (0.004 at tt) | wakeup_range | met |
 | wakeup_time_10n (own row) | at most 100 us | | 247 us | ff_hot (least 142, ss_cold) | wakeup_range | **open** |
 | ready_error_10n (own row) | at most 2% | | 18.8% | tt (least 11.6, ff_hot) | wakeup_range | **open** |
-| wakeup_discharged_time (own row) | at most 100 us | 74.5 us (ss_cold) | 86.3 us | ss_cold, pins from VDD | wakeup_discharged | met |
-| wakeup_discharged_ready (own row) | at most 2% | 0.65% (ss_cold) | 1.72% | ss_cold, pins from VDD | wakeup_discharged | met |
+| wakeup_discharged_time (own row) | at most 100 us | 74.5 us (ss_cold) | 86.3 us | ss_cold, pins from VDD, cell biased from EN | wakeup_discharged | met |
+| wakeup_discharged_ready (own row) | at most 2% | 0.65% (ss_cold) | 1.72% | ss_cold, pins from VDD, cell biased from EN | wakeup_discharged | met |
 | phase_margin_control | at least 45 deg | 55.4 deg (ff_hot, 100 pF, 1 uA) | 61.3 deg | ff_hot, 100 pF, 1 uA (63 points) | loop | met |
 | phase_margin_regulation | at least 45 deg | 58.2 deg (ff_hot, 100 pF, 1 uA) | 60.3 deg | ff_hot, 100 pF, 1 uA (63 points) | loop | met |
 | phase_margin_control_resistive (own row) | at least 45 deg | | 56.7 deg | ff_hot, 5 Mohm (9 points) | loop_resistive | met |
@@ -112,11 +112,15 @@ samples above 1.5 uA (2.24 uA at least, run E).
 
 The wakeup bench keeps the cell relaxed until CE_EN and reads IOUT against its settled value, the average 745
 to 795 us after EN. The control amplifier cuts its branch from CE while CE_EN is low (MCS), so the branch
-keeps the cell potential through the sleep and a wake-up recharges the double layer alone. A branch that
-relaxes with the cell makes the recharge half as long again, winds the integrator past its settled level, and
-leaves IOUT 2% low near 100 us at fast devices and 1.98 V. The row wakeup_time_crossings runs the same wake-up
-at the twelve crossings of supply and temperature (doc/notes/furlet_ctrl.rst, Wake-up tail after a
-relaxed-cell recharge).
+keeps the cell potential through a short sleep (1 ms in the wakeup bench) and a wake-up recharges the double
+layer alone. Over a long sleep (seconds at 70 C) its charge leaks away with the floating pins, and the next
+wake-up is like one from discharged pins: after power-up, or after a long sleep, IOUT at 100 nA can still be
+more than 2% off at READY at fast devices, and is within 2% by 100 us. The rows of wakeup_discharged bias
+their cell from EN, so that it recharges its own double layer through Rct during the bias wait, and they do
+not show this case. A branch that relaxes with the cell makes the recharge half as long again, winds the
+integrator past its settled level, and leaves IOUT 2% low near 100 us at fast devices and 1.98 V. The row
+wakeup_time_crossings runs the same wake-up at the twelve crossings of supply and temperature
+(doc/notes/furlet_ctrl.rst, Wake-up tail after a relaxed-cell recharge).
 
 The control amplifier is not the Miller-compensated two-stage amplifier that the specification names.
 That form drives CE as a voltage, and was built first: it gave 24.8 degrees at 10 nA and 10 nF, because a
