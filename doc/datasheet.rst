@@ -22,18 +22,18 @@ Block diagram
      [furlet_bias] beta multiplier --> IB_CTRL, IB_REG, IB_MIR (about 100 nA each)
      CLK RST_N EN DELAY[2:0] --[furlet_seq]--> BIAS_EN, CE_EN, READY
 
-The regulation amplifier (furlet_reg) holds WE near VREF through the PMOS sense array, and the copy array,
-of the same size and with its own cascode on the same bias, mirrors the sense current into IOUT. The control
+The regulation amplifier (furlet_reg) holds WE near VREF through the PMOS sense array, and the copy array, of
+the same size and with its own cascode on the same bias, mirrors the sense current into IOUT. The control
 amplifier (furlet_ctrl) senses both electrodes and compares V(WE) - V(RE) with VREF - VSET. Its first stage
 feeds an integrator (a series resistor and capacitor to ground), and its class-A output stage sinks the cell
-current from CE as a high-impedance current drive. The output stage's current mirrors carry a resistor in
-each source, so the largest sink, which also recharges the cell at wake-up, holds under mismatch. A compensation branch inside the block, 51 pF of MIM
-capacitor in series with 5 kohm from CE to WE, sits across the cell. The CE current therefore always meets
-at least 51 pF, and the control loop crosses over near Gm/(Cdl + 51 pF) with a resistor dummy cell as well
-as with the specification's Randles cell. A switch cuts the branch from CE while CE_EN is low, so the branch
-keeps the cell potential through a short sleep (1 ms in the wakeup bench) and a wake-up has only the double
-layer to recharge. Over a long sleep (seconds at 70 C) its charge leaks away with the floating pins, and the
-next wake-up is like one from discharged pins.
+current from CE as a high-impedance current drive. The output stage's current mirrors carry a resistor in each
+source, so the largest sink, which also recharges the cell at wake-up, holds under mismatch. A compensation
+branch inside the block, 51 pF of MIM capacitor in series with 5 kohm from CE to WE, sits across the cell. The
+CE current therefore always meets at least 51 pF, and the control loop crosses over near Gm/(Cdl + 51 pF) with
+a resistor dummy cell as well as with the specification's Randles cell. A switch cuts the branch from CE while
+CE_EN is low, so the branch keeps the cell potential through a short sleep (1 ms in the wakeup bench) and a
+wake-up has only the double layer to recharge. Over a long sleep (seconds at 70 C) its charge leaks away with
+the floating pins, and the next wake-up is like one from discharged pins.
 
 The control amplifier is not Miller-compensated in the form that the specification names. A two-stage
 amplifier with a Miller capacitor drives CE as a voltage, and was built first. It gave 24.8 degrees at
@@ -71,13 +71,13 @@ READY          out        reading valid
 Operation
 ---------
 
-A reading starts when EN rises. The first rising CLK edge after it asserts BIAS_EN, which starts the
-reference and the amplifiers. After a bias wait of 8(DELAY + 1) clocks, with codes below 2 counted as 2,
-CE_EN releases the counter electrode to the control loop, and the sense array recharges the double layer
-that relaxed during the sleep. READY follows CE_EN after a fixed 64 clocks and marks the reading as valid
-at 100 nA and 1 uA after a short sleep. After power-up, or after a long sleep, IOUT at 100 nA can still be
-more than 2% off at READY at fast devices, and is within 2% by 100 us. At 10 nA, IOUT is still 11.6 to 18.8% off its settled value at READY at every corner
-(section Wake-up against current).
+A reading starts when EN rises. The first rising CLK edge after it asserts BIAS_EN, which starts the reference
+and the amplifiers. After a bias wait of 8(DELAY + 1) clocks, with codes below 2 counted as 2, CE_EN releases
+the counter electrode to the control loop, and the sense array recharges the double layer that relaxed during
+the sleep. READY follows CE_EN after a fixed 64 clocks and marks the reading as valid at 100 nA and 1 uA after
+a short sleep. After power-up, or after a long sleep, IOUT at 100 nA can still be more than 2% off at READY at
+fast devices, and is within 2% by 100 us. At 10 nA, IOUT is still 11.6 to 18.8% off its settled value at READY
+at every corner (section Wake-up against current).
 EN low, or RST_N low, clears all three outputs at once, and every cell pin goes to high impedance. While EN
 is low the clock is held at the sequencer's port, and once READY is up the counter's clock stops, so the
 sequencer draws only leakage in power-down and while it holds a reading.
@@ -278,30 +278,30 @@ leaves about 1.2 uA of the sink for it, and IOUT is within 2% at 70.3 us.
 Wake-up against cell capacitance
 --------------------------------
 
-A relaxed double layer must be recharged to the cell potential before the loops can settle, and the
-control amplifier's CE sink, less the reading's own current, sets how long that takes. After a short sleep
-the branch keeps its charge and adds nothing to it; after power-up or a long sleep it is recharged too. The model (model/furlet_model.py) takes the sink from a
-run of the control amplifier, and the loops' settling from AC runs of the macro at each Cdl. With 2.76 uA of
-charging current at tt and 100 nA, a 10 nF cell is settled about 2.1 ms after EN, and a cell above about
-250 pF is not settled at READY (89 us), so the host must wait longer before it takes the reading (make
-model-records, doc/notes/model.rst; an estimate from the model, not a run). At 100 pF the model reads 10 to
-21 us short against the wakeup bench, because it leaves out the overshoot and WE's recovery from the
-recharge burst.
+A relaxed double layer must be recharged to the cell potential before the loops can settle, and the control
+amplifier's CE sink, less the reading's own current, sets how long that takes. After a short sleep the branch
+keeps its charge and adds nothing to it; after power-up or a long sleep it is recharged too. The model
+(model/furlet_model.py) takes the sink from a run of the control amplifier, and the loops' settling from AC
+runs of the macro at each Cdl. With 2.76 uA of charging current at tt and 100 nA, a 10 nF cell is settled
+about 2.1 ms after EN, and a cell above about 250 pF is not settled at READY (89 us), so the host must wait
+longer before it takes the reading (make model-records, doc/notes/model.rst; an estimate from the model, not a
+run). At 100 pF the model reads 10 to 21 us short against the wakeup bench, because it leaves out the
+overshoot and WE's recovery from the recharge burst.
 
 .. image:: model_wakeup.png
 
 =========  ==============  ==============  ==========================
 Cdl        Recharge (us)   Settling (us)   EN to IOUT within 2% (us)
 =========  ==============  ==============  ==========================
-100 pF     27.3            14.1            66.4
-316 pF     66.5            19.6            111
-1 nF       190             43.1            259
-3.16 nF    582             120             727
-10 nF      1821            296             2143
+100 pF     18.1            14.1            57.2
+316 pF     57.3            19.6            102
+1 nF       181             43.1            249
+3.16 nF    573             120             718
+10 nF      1812            296             2133
 =========  ==============  ==============  ==========================
 
-Model at tt and 27 C at 100 nA with parameters from the extracted core (make model-records on the tree of commit 7ef183e). The
-time from EN includes the 25 us bias wait.
+Model at tt and 27 C at 100 nA with parameters from the extracted core (make model-records on commit 2383679,
+doc/notes/model.rst). The time from EN includes the 25 us bias wait.
 
 Operating point in a chip-level simulation
 ------------------------------------------

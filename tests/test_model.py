@@ -211,7 +211,7 @@ def test_recharge_takes_the_smaller_limit_in_either_order_and_not_the_held_branc
     # the CE sink below the sense array's 5 uA, then above it; 1 uA of reading runs alongside
     assert model.recharge_time(flat_parameters(sink=3e-6), 100e-12, 1e-6) == pytest.approx(50e-12 / 2e-6)
     assert model.recharge_time(flat_parameters(sink=7e-6), 100e-12, 1e-6) == pytest.approx(50e-12 / 4e-6)
-    # the branch keeps its charge through the sleep, so 50 pF of it adds nothing to a 100 pF cell
+    # the branch keeps its charge through a short sleep, so 50 pF of it adds nothing to a 100 pF cell
     assert model.recharge_time(flat_parameters(branch_c=50e-12), 100e-12, 0.0) == pytest.approx(50e-12 / 5e-6)
 
 
